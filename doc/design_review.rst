@@ -1,0 +1,121 @@
+.. ==========================================================================
+..  design_review.rst   faults found in the plan and their cover
+.. ==========================================================================
+
+=============
+Design review
+=============
+
+1. Scope
+========
+
+The plan was reviewed before any circuit was drawn. Each reviewer worked
+concrete cases through it (headroom, range, settling and start-up at the worst
+corner, the logic's sequences, the run time of the longest simulation) and
+reported only faults that a failing case shows. Every fix below is in the
+circuits. The table that follows gives each fault with its severity, its fix
+and the bench or run that covers it, with the result of the last run.
+
+2. Findings
+===========
+
+The results column names the run that made each figure and whether it comes
+from the schematic, the model or an extracted layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 18 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - 1
+     - The joined bottom plates had no DC path, so plate parasitics pumped the
+       gate common mode from 1.15 V to about 0.3 V within 50 periods.
+     - fatal
+     - A reset pulse at the start of each sampling phase ties every bottom
+       plate to its own half's input, then S0 joins the halves. The S/H has
+       the same reset.
+     - startup bench, S/H and two slices for 100 periods from 0 V and from
+       VDD on the S0 nodes
+     - PENDING_STARTUP
+   * - 2
+     - The follower gate kept charge that depended on the previous residue, so
+       1 to 18% of it leaked into the next one.
+     - fatal
+     - SG ties the follower gate to its source while the stage samples.
+     - residue bench, memory_pct (same input after +FS and -FS), and the
+       whole-converter run at 31/64 of fs
+     - PENDING_MEMORY
+   * - 3
+     - At ss_cold both devices of a transmission gate were off from 0.8 to
+       1.05 V, where REFN and the stack node lay.
+     - fatal
+     - Gate common mode at 1.30 V, pfet_01v8_lvt DAC legs and S4,
+       nfet_01v8_lvt switches of about 0.5 um below 1.0 V.
+     - switches bench at the three corners and the fast, hot, 1.7 V crossing,
+       residue bench at ss_cold with D = +1 and D = 0
+     - PENDING_SWITCHES
+   * - 4
+     - Parasitics at the gate and the stack node hold sampled charge, so the
+       DAC step is 4 to 7% short of G Vref/2.
+     - serious
+     - The residue bench fits gain, step and offset together. The weights use
+       the measured gain and step.
+     - residue bench, step and gain printed apart
+     - PENDING_STEP
+   * - 5
+     - With 75 fF units the stage gain was 1.83 to 1.86, too low for the error
+       budget, which needs at least 1.85.
+     - serious
+     - 100 fF units, follower length at least 0.5 um, sink length at least
+       1 um, minimum switches on the gate and stack nodes.
+     - residue bench at every corner, goal of 1.85, then the budget at the
+       measured worst gain
+     - PENDING_GAIN
+   * - 6
+     - Seven flash comparators at the 60 mV row add 0.19 mV2 on average, twice
+       the budget.
+     - serious
+     - The comparator is designed for 3 sigma of 30 mV. The budget takes
+       (7/8) sigma squared over the back-end gain squared.
+     - comparator bench over 50 mismatch samples, 300-seed Monte Carlo in the
+       error budget
+     - PENDING_OFFSET
+   * - 7
+     - With the input common mode at 0.60 V the S/H switch had almost no
+       overdrive at the top of the range, giving -51 dBc third harmonic.
+     - serious
+     - Input common mode 0.45 V, lvt switch of about 0.5 um sized for -60 dBc.
+     - sha bench at ss_cold and at the fast, hot, 1.7 V crossing with a
+       9.69 MHz full-scale sine from 100 ohm
+     - PENDING_SHA
+   * - 8
+     - The CI plan left out the faults and the converter bench's own block
+       runs, and undercounted the converter.
+     - serious
+     - Phased CI, 72 periods, only the D outputs and supply current saved,
+       faults on short benches.
+     - CPU time and step count of each whole-converter run in the datasheet
+     - PENDING_CPU
+   * - 9
+     - A late decision at ss_cold could leave the previous bit on the DAC, so
+       the gate first stepped the wrong way.
+     - minor
+     - The comparator resets while its stage samples, Q and QB stay low until
+       it decides, and a DAC leg closes only on a high output. A separate SR
+       output D holds the decision.
+     - settling bench at ss_cold with the input 0.2 mV past the threshold and
+       the previous decision opposite
+     - PENDING_LATE
+   * - 10
+     - Odd and even stages decide half a period apart, so one capture edge
+       could slip a decision by a whole period.
+     - minor
+     - Odd stages and the flash are captured on one CLK edge and even stages
+       on the other, each in the middle of its window.
+     - logic bench sweeping a decision delay of 0 to 3 ns
+     - PENDING_CAPTURE

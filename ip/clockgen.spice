@@ -1,0 +1,84 @@
+* ==========================================================================
+*  clockgen.spice   two-phase non-overlap clock generator and buffers
+* ==========================================================================
+
+.subckt clockgen CLK P1 P1B P1E P1R P2 P2B P2E P2R CK1 CK2 VDD VSS
+
+* ---- gates ---------------------------------------------------------------
+* Finger widths wn and wp, n fingers each, all at minimum length
+
+.subckt clockgen_inv A Y VDD VSS wn=1 wp=2 n=1
+XN  Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 m={n}
++ ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XP  Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 m={n}
++ ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends clockgen_inv
+
+.subckt clockgen_nor2 A B Y VDD VSS wn=1 wp=4
+XNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15
++ ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15
++ ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XPA M A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15
++ ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XPB Y B M   VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15
++ ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends clockgen_nor2
+
+* ---- one phase -----------------------------------------------------------
+* GO low starts the phase. HOLD is the other side's buffered phase, so this
+* phase rises only once the other has fallen at its loaded output.
+
+.subckt clockgen_phase GO HOLD P PB PE PR CK VDD VSS
+XGATE  GO   HOLD N    VDD VSS clockgen_nor2 wn=1    wp=4     $ latch gate, drives four inputs
+
+* early fall
+XDEL1  N    D1        VDD VSS clockgen_inv  wn=0.42 wp=0.84  $ six minimum inverters, 0.3 ns at tt
+XDEL2  D1   D2        VDD VSS clockgen_inv  wn=0.42 wp=0.84
+XDEL3  D2   D3        VDD VSS clockgen_inv  wn=0.42 wp=0.84
+XDEL4  D3   D4        VDD VSS clockgen_inv  wn=0.42 wp=0.84
+XDEL5  D4   D5        VDD VSS clockgen_inv  wn=0.42 wp=0.84
+XDEL6  D5   ND        VDD VSS clockgen_inv  wn=0.42 wp=0.84
+XLATE  N    ND   LB   VDD VSS clockgen_nor2 wn=1    wp=4     $ falls with N, rises after ND
+XEARLY N    VSS  EB   VDD VSS clockgen_nor2 wn=1    wp=4     $ same gate as XLATE, so PE rises with P
+
+* phase, 1.5 pF (S1, SG, reset, S3 or S4 of half the S/H and stages, wire)
+XP1    LB   P1        VDD VSS clockgen_inv  wn=2    wp=4.5           $ fanout 4
+XP2    P1   P2        VDD VSS clockgen_inv  wn=4    wp=9     n=2     $ fanout 4
+XP3    P2   P         VDD VSS clockgen_inv  wn=4    wp=10    n=8     $ 230 ps rise, 185 ps fall at tt
+
+* complement, 0.5 pF (PMOS switch gates, wire)
+XB1    LB   B1        VDD VSS clockgen_inv  wn=2    wp=4.5           $ two stages, edges within 50 ps of P
+XB2    B1   PB        VDD VSS clockgen_inv  wn=4    wp=9     n=3
+
+* early phase, 0.3 pF (S0 gates, wire)
+XE1    EB   E1        VDD VSS clockgen_inv  wn=1    wp=2.2
+XE2    E1   E2        VDD VSS clockgen_inv  wn=3    wp=7
+XE3    E2   PE        VDD VSS clockgen_inv  wn=4    wp=9     n=2     $ 150 ps fall sets the sampling edge
+
+* comparator clock, 0.45 pF (13 comparators at 30 fF, wire)
+XC1    EB   C1        VDD VSS clockgen_inv  wn=1    wp=2.2
+XC2    C1   C2        VDD VSS clockgen_inv  wn=3    wp=7
+XC3    C2   CK        VDD VSS clockgen_inv  wn=4    wp=9     n=3     $ 210 ps rise, 150 ps fall at tt
+
+* reset pulse
+* The width comes from a poly resistor and a MIM capacitor rather than from
+* gate delays, so it moves with the passives (1.5 to 2.7 ns) and not with
+* the transistor corner as well.
+XR1    N    NB        VDD VSS clockgen_inv  wn=1    wp=2
+XRES   NB   RD   VSS  sky130_fd_pr__res_high_po w=0.35 l=20      $ 21 kohm
+XCAP   VSS  RD        sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07   $ 100 fF, 2.0 ns pulse at tt
+CRD    RD   VSS       3f                                          $ estimate, bottom plate and wire
+XR2    RD   RDB       VDD VSS clockgen_inv  wn=1    wp=2
+XR3    NB   RDB  R0   VDD VSS clockgen_nor2 wn=1    wp=4     $ high from N rising until RD falls
+XR4    R0   R1        VDD VSS clockgen_inv  wn=2    wp=4.5
+XR5    R1   PR        VDD VSS clockgen_inv  wn=4    wp=9     n=2     $ 0.2 pF of reset gates and wire
+.ends clockgen_phase
+
+* ---- clock input and the two phases --------------------------------------
+
+XIN1   CLK  CLKB      VDD VSS clockgen_inv  wn=1    wp=2     $ light load on the 100 ohm clock source
+XIN2   CLKB CLKT      VDD VSS clockgen_inv  wn=1    wp=2
+XPH1   CLKB P2   P1 P1B P1E P1R CK1 VDD VSS clockgen_phase
+XPH2   CLKT P1   P2 P2B P2E P2R CK2 VDD VSS clockgen_phase
+.ends clockgen

@@ -1,0 +1,62 @@
+* ==========================================================================
+*  comparator.spice   PMOS-input StrongARM with reference pair
+* ==========================================================================
+
+.subckt comparator INP INN RP RN CK Q QB D VDD VSS
+
+* ---- tail
+XMT    TAIL  CK    VDD   VDD  sky130_fd_pr__pfet_01v8  w=4    l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58
+
+* ---- input and reference pairs
+XMIP   XB    INP   TAIL  VDD  sky130_fd_pr__pfet_01v8_lvt  w=8  l=1  ad=2.32  as=2.32  pd=16.58  ps=16.58
+XMIN   XA    INN   TAIL  VDD  sky130_fd_pr__pfet_01v8_lvt  w=8  l=1  ad=2.32  as=2.32  pd=16.58  ps=16.58
+XMRP   XA    RP    TAIL  VDD  sky130_fd_pr__pfet_01v8_lvt  w=8  l=1  ad=2.32  as=2.32  pd=16.58  ps=16.58
+XMRN   XB    RN    TAIL  VDD  sky130_fd_pr__pfet_01v8_lvt  w=8  l=1  ad=2.32  as=2.32  pd=16.58  ps=16.58
+
+* ---- latch
+XMPA   OA    OB    XA    VDD  sky130_fd_pr__pfet_01v8_lvt  w=2  l=0.35  ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMPB   OB    OA    XB    VDD  sky130_fd_pr__pfet_01v8_lvt  w=2  l=0.35  ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMNA   OA    OB    VSS   VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.3   ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMNB   OB    OA    VSS   VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.3   ad=0.29   as=0.29   pd=2.58   ps=2.58
+
+* ---- reset
+XMC1N  CKB   CK    VSS   VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.5   ad=0.122  as=0.122  pd=1.42   ps=1.42
+XMC1P  CKB   CK    VDD   VDD  sky130_fd_pr__pfet_01v8  w=0.84 l=0.5   ad=0.244  as=0.244  pd=2.26   ps=2.26
+XMC2N  CKD   CKB   VSS   VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.5   ad=0.122  as=0.122  pd=1.42   ps=1.42
+XMC2P  CKD   CKB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=0.84 l=0.5   ad=0.244  as=0.244  pd=2.26   ps=2.26
+XMRXA  XA    CKD   VSS   VSS  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMRXB  XB    CKD   VSS   VSS  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMROA  OA    CK    VSS   VSS  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMROB  OB    CK    VSS   VSS  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
+
+* ---- output buffers
+XMA1N  OAN   OA    VSS   VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
+XMA1P  OAN   OA    VDD   VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMB1N  OBN   OB    VSS   VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
+XMB1P  OBN   OB    VDD   VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMA2N  Q     OAN   VSS   VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMA2P  Q     OAN   VDD   VDD  sky130_fd_pr__pfet_01v8  w=2    l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMB2N  QB    OBN   VSS   VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMB2P  QB    OBN   VDD   VDD  sky130_fd_pr__pfet_01v8  w=2    l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
+
+* ---- SR latch
+XMLA1  LA    OAN   NLA   VSS  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26
+XMLA2  NLA   LB    VSS   VSS  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26
+XMLA3  LA    OAN   VDD   VDD  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26
+XMLA4  LA    LB    VDD   VDD  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26
+XMLB1  LB    OBN   NLB   VSS  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26
+XMLB2  NLB   LA    VSS   VSS  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26
+XMLB3  LB    OBN   VDD   VDD  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26
+XMLB4  LB    LA    VDD   VDD  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26
+XMDN   D     LB    VSS   VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMDP   D     LB    VDD   VDD  sky130_fd_pr__pfet_01v8  w=2    l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
+
+* ---- wire loads
+CWT    TAIL  VSS   1f
+CWXA   XA    VSS   1f
+CWXB   XB    VSS   1f
+CWOA   OA    VSS   1f
+CWOB   OB    VSS   1f
+CWQ    Q     VSS   1f
+CWQB   QB    VSS   1f
+.ends comparator

@@ -1,0 +1,34 @@
+* ==========================================================================
+*  ladder.spice   flash reference ladder, eight equal segments
+* ==========================================================================
+
+.subckt ladder TOP BOT T1 T2 T3 T4 T5 T6 T7 VSS
+
+* ---- segments
+XR8    TOP  T7   VSS  sky130_fd_pr__res_high_po  w=1  l=30
+XR7    T7   T6   VSS  sky130_fd_pr__res_high_po  w=1  l=30
+XR6    T6   T5   VSS  sky130_fd_pr__res_high_po  w=1  l=30
+XR5    T5   T4   VSS  sky130_fd_pr__res_high_po  w=1  l=30
+XR4    T4   T3   VSS  sky130_fd_pr__res_high_po  w=1  l=30
+XR3    T3   T2   VSS  sky130_fd_pr__res_high_po  w=1  l=30
+XR2    T2   T1   VSS  sky130_fd_pr__res_high_po  w=1  l=30
+XR1    T1   BOT  VSS  sky130_fd_pr__res_high_po  w=1  l=30
+
+* ---- tap decoupling
+XC7    T7   VSS  sky130_fd_pr__cap_mim_m3_1  w=15.81  l=15.81
+XC6    T6   VSS  sky130_fd_pr__cap_mim_m3_1  w=15.81  l=15.81
+XC5    T5   VSS  sky130_fd_pr__cap_mim_m3_1  w=15.81  l=15.81
+XC4    T4   VSS  sky130_fd_pr__cap_mim_m3_1  w=15.81  l=15.81
+XC3    T3   VSS  sky130_fd_pr__cap_mim_m3_1  w=15.81  l=15.81
+XC2    T2   VSS  sky130_fd_pr__cap_mim_m3_1  w=15.81  l=15.81
+XC1    T1   VSS  sky130_fd_pr__cap_mim_m3_1  w=15.81  l=15.81
+
+* ---- wire loads
+CW7    T7   VSS  2f
+CW6    T6   VSS  2f
+CW5    T5   VSS  2f
+CW4    T4   VSS  2f
+CW3    T3   VSS  2f
+CW2    T2   VSS  2f
+CW1    T1   VSS  2f
+.ends ladder
