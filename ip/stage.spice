@@ -5,52 +5,57 @@
 * ---- two-input NAND --------------------------------------------------------
 
 .subckt stage_nand2 A B Y VDD VSS
-XNA    Y     A     MID   VSS   sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XNA    Y     A     MID   VSS   sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ 0.2 ns into a 3 fF leg gate
 XNB    MID   B     VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XPA    Y     A     VDD   VDD   sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XPB    Y     B     VDD   VDD   sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 .ends stage_nand2
 
 * ---- one half --------------------------------------------------------------
-* IN is this half's input and INX the other half's. BA, BB and B2 are the
-* bottom plates, joined to the other half's by S0 in the parent. RA and RB
-* are the references that the DAC legs of C1a and C1b apply for a high
-* decision (NA, NB low) and for the opposite one (NAX, NBX low).
+* IN is this half's input. BA, BB and B2 are the bottom plates, joined to
+* the other half's by S0 in the parent. RA and RB are the references that
+* the DAC legs of C1a and C1b apply for a high decision (NA, NB low), RAX
+* and RBX those for the opposite one (NAX, NBX low).
 
 .subckt stage_half IN OUT BA BB B2 NA NAX NB NBX PS PSR PA PAB VBN RA RAX RB RBX VDD VSS
 
 * capacitors, 100 fF units
-XC1A   X     BA    sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+XC1A   X     BA    sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07   $ bottom plate driven by the DAC
 XC1B   X     BB    sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-XC2A   G     B2    sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+XC2A   G     B2    sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07   $ bottom plate on the stack node
 XC2B   G     B2    sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 
 * sampling switches
-XS1X   IN    PS    X     VSS   sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
-XS1G   IN    PS    G     VSS   sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
-XSG    G     PS    OUT   VSS   sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42
+XS1X   IN    PS    X     VSS   sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ 3.4 kohm x 200 fF, 0.7 ns
+XS1G   IN    PS    G     VSS   sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ same as S1X
+XSG    G     PS    OUT   VSS   sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42   $ minimum, only 5 fF at OUT
 
 * bottom-plate reset
-XRA    IN    PSR   BA    VSS   sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
-XRB    IN    PSR   BB    VSS   sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
-XR2    IN    PSR   B2    VSS   sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+* The first draft's w=1 left part of the previous DAC level on the bottom
+* plates after a 2 ns pulse, which moved the gate common mode by 50 mV.
+XRA    IN    PSR   BA    VSS   sky130_fd_pr__nfet_01v8_lvt  w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 4.2 kohm x 100 fF at 0.8 V and ss_cold, 3.5 tau in 1.5 ns
+XRB    IN    PSR   BB    VSS   sky130_fd_pr__nfet_01v8_lvt  w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
+XR2    IN    PSR   B2    VSS   sky130_fd_pr__nfet_01v8_lvt  w=4    l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58   $ twice the capacitance
 
 * stack switch
-XS4    X     PAB   B2    VDD   sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XS4    X     PAB   B2    VDD   sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ minimum load on X, 11 kohm in series with 200 fF
 
 * DAC legs
-XLA    BA    NA    RA    VDD   sky130_fd_pr__pfet_01v8_lvt  w=2    l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XLA    BA    NA    RA    VDD   sky130_fd_pr__pfet_01v8_lvt  w=2    l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 5 kohm x 100 fF, 0.5 ns
 XLAX   BA    NAX   RAX   VDD   sky130_fd_pr__pfet_01v8_lvt  w=2    l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58
 XLB    BB    NB    RB    VDD   sky130_fd_pr__pfet_01v8_lvt  w=2    l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58
 XLBX   BB    NBX   RBX   VDD   sky130_fd_pr__pfet_01v8_lvt  w=2    l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 * follower in deep n-well, sink and S3
-XF     VDD   G     OUT   OUT   sky130_fd_pr__nfet_01v8      w=6    l=0.5  ad=1.74  as=1.74  pd=12.58 ps=12.58
-XK1    OUT   VBN   KS    VSS   sky130_fd_pr__nfet_01v8      w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58
-XK2    OUT   VBN   KS    VSS   sky130_fd_pr__nfet_01v8      w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58
-XK3    OUT   VBN   KS    VSS   sky130_fd_pr__nfet_01v8      w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58
-XS3    KS    PA    VSS   VSS   sky130_fd_pr__nfet_01v8      w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
-XDNW   OUT   VDD   sky130_fd_pr__diode_pw2nd_05v5 area=29 pj=23
+* The follower is lvt. Its gate common mode settles at about 1.2 V, not
+* 1.30 V, because the stack node and the follower's own channel take
+* charge at turn-on. In the first draft an nfet_01v8 follower (Vgs 0.81 V
+* at tt) left the sink 0.1 V at full scale.
+XF     VDD   G     OUT   OUT   sky130_fd_pr__nfet_01v8_lvt  w=6    l=0.5  ad=1.74  as=1.74  pd=12.58 ps=12.58  $ 10 uA/um, gm/ID 9.0 at ff_hot, gm 540 uS, gain 0.985
+XK1    OUT   VBN   KS    VSS   sky130_fd_pr__nfet_01v8      w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ mirror unit, 20 uA, gm/gds 150
+XK2    OUT   VBN   KS    VSS   sky130_fd_pr__nfet_01v8      w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ mirror unit
+XK3    OUT   VBN   KS    VSS   sky130_fd_pr__nfet_01v8      w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ mirror unit
+XS3    KS    PA    VSS   VSS   sky130_fd_pr__nfet_01v8      w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 200 ohm, 12 mV at 60 uA
 
 * ---- estimated parasitics
 CPBA   BA    VSS   2f
@@ -62,6 +67,10 @@ CWBA   BA    VSS   1f
 CWBB   BB    VSS   1f
 CWB2   B2    VSS   1.5f
 CWOUT  OUT   VSS   2f
+* p-well to deep n-well junction, 7 um x 4 um. A capacitor stands for the
+* kit's pw2dn diode, whose model adds a false source current and stalls
+* the transient solver. The well is marked in the layout.
+CDNW   OUT   VDD   5f
 .ends stage_half
 
 * ---- stage -----------------------------------------------------------------
@@ -72,15 +81,17 @@ XHP    VIP VOP BAP BBP B2P NH NHB NL NLB PS PSR PA PAB VBN REFN REFP REFN REFP V
 XHN    VIN VON BAN BBN B2N NH NHB NL NLB PS PSR PA PAB VBN REFP REFN REFP REFN VDD VSS stage_half
 
 * S0, one per capacitor pair
-XS0A   BAP   S0G   BAN   VSS   sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
-XS0B   BBP   S0G   BBN   VSS   sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
-XS02   B2P   S0G   B2N   VSS   sky130_fd_pr__nfet_01v8_lvt  w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
+* Half the first draft's width. Its gate edge shifted the sampled common
+* mode by 18 mV, twice that at the follower gate.
+XS0A   BAP   S0G   BAN   VSS   sky130_fd_pr__nfet_01v8_lvt  w=0.5  l=0.5  ad=0.145 as=0.145 pd=1.58  ps=1.58   $ 32 kohm x 50 fF, 1.6 ns
+XS0B   BBP   S0G   BBN   VSS   sky130_fd_pr__nfet_01v8_lvt  w=0.5  l=0.5  ad=0.145 as=0.145 pd=1.58  ps=1.58
+XS02   B2P   S0G   B2N   VSS   sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ twice the capacitance
 
 * S0 closes only after the reset pulse, so that reset and S0 never short
 * the two inputs together while the previous stage settles.
 XSEI   PSEN  PSE   VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSEIP  PSEN  PSE   VDD   VDD   sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XS0NA  S0G   PSEN  VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XS0NA  S0G   PSEN  VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ fast fall sets the sampling instant
 XS0NB  S0G   PSR   VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XS0PA  S0M   PSR   VDD   VDD   sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
 XS0PB  S0G   PSEN  S0M   VDD   sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58

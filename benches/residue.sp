@@ -1,0 +1,80 @@
+residue stage transfer over a held input staircase
+* ==========================================================================
+*  residue.sp   stage residue, decisions and memory over a staircase
+* ==========================================================================
+
+.include ../ip/slice.spice
+
+.param vdd = 1.8
+* The default reltol leaves charge errors of about 2 mV on the floating
+* capacitor nodes, twice the linearity limit.
+.options num_threads=1 reltol=1e-4
+
+* ---- supplies, references and bias
+VDD     vdd     0       {vdd}
+VREFP   refp    0       1.55
+VREFN   refn    0       1.05
+IBIAS   vdd     ibias   20u
+XB      ibias   refp    refn    vbn     refp_ls refn_ls vdd     0       bias
+XL      refp_ls refn_ls t1 t2 t3 t4 t5 t6 t7 0 ladder
+
+* ---- clock
+* CLK high from 10 ns, period 50 ns. The stage under test samples in P2
+* (CLK low) and amplifies in P1.
+VCLK    clks    0       pulse(0 {vdd} 10n 0.1n 0.1n 24.9n 50n)
+RCLK    clks    clk     100
+XCG     clk p1 p1b p1e p1r p2 p2b p2e p2r ck1 ck2 vdd 0 clockgen
+
+* ---- input staircase
+* One level a period, changed 2 ns into P1 while S1 is open. Two periods
+* at zero, 34 levels from -0.56 V to +0.56 V, then the memory pairs: 0.2 V
+* after +0.55 V and 0.2 V after -0.55 V. The common mode follows the
+* ladder's middle tap, which sits within 50 mV of a stage's output.
+VSTAIR  stair   0       pwl(
++ 12n 0  61n 0  62n 0  111n 0  112n -0.56  161n -0.56  162n -0.5261
++ 211n -0.5261  212n -0.4921  261n -0.4921  262n -0.4582  311n -0.4582
++ 312n -0.4242  361n -0.4242  362n -0.3903  411n -0.3903  412n -0.3564
++ 461n -0.3564  462n -0.3224  511n -0.3224  512n -0.2885  561n -0.2885
++ 562n -0.2545  611n -0.2545  612n -0.2206  661n -0.2206  662n -0.1867
++ 711n -0.1867  712n -0.1527  761n -0.1527  762n -0.1188  811n -0.1188
++ 812n -0.0848  861n -0.0848  862n -0.0509  911n -0.0509  912n -0.017
++ 961n -0.017  962n 0.017  1011n 0.017  1012n 0.0509  1061n 0.0509
++ 1062n 0.0848  1111n 0.0848  1112n 0.1188  1161n 0.1188  1162n 0.1527
++ 1211n 0.1527  1212n 0.1867  1261n 0.1867  1262n 0.2206  1311n 0.2206
++ 1312n 0.2545  1361n 0.2545  1362n 0.2885  1411n 0.2885  1412n 0.3224
++ 1461n 0.3224  1462n 0.3564  1511n 0.3564  1512n 0.3903  1561n 0.3903
++ 1562n 0.4242  1611n 0.4242  1612n 0.4582  1661n 0.4582  1662n 0.4921
++ 1711n 0.4921  1712n 0.5261  1761n 0.5261  1762n 0.56  1811n 0.56
++ 1812n 0.55  1861n 0.55  1862n 0.2  1911n 0.2  1912n -0.55  1961n -0.55
++ 1962n 0.2  2011n 0.2 )
+EMID    mid     0       t4      0       1
+ESP     sp      mid     stair   0       0.5
+ESN     sn      mid     stair   0       -0.5
+RSP     sp      vip     50
+RSN     sn      vin     50
+
+* ---- stage under test and the next stage as its load
+XDUT    vip vin vop von p2 p2b p2e p2r p1 p1b ck2 t3 t5 vbn refp refn dh dl vdd 0 slice
+XNEXT   vop von nop non p1 p1b p1e p1r p2 p2b ck1 t3 t5 vbn refp refn ndh ndl vdd 0 slice
+
+* ---- decision wires to the logic (estimate)
+CDH     dh      0       10f
+CDL     dl      0       10f
+CNDH    ndh     0       10f
+CNDL    ndl     0       10f
+
+.control
+set wr_singlescale
+shell rm -f residue.txt
+save v(p1e) v(p2e) v(vip) v(vin) v(vop) v(von) v(dh) v(dl)
+tran 0.5n 2040n
+let last = length(time) - 1
+if time[last] < 2039n
+  echo "error: the transient stopped early"
+  quit 1
+end
+wrdata residue.txt v(p2e) v(p1e) v(vip)-v(vin) v(vop)-v(von) v(dh) v(dl) (v(vop)+v(von))/2
+quit 0
+.endc
+
+.end

@@ -1,0 +1,112 @@
+# ==========================================================================
+#  residue.py   stage gain, step, offset, linearity and memory
+# ==========================================================================
+
+import os
+
+import numpy as np
+
+from measure.data import MeasureError, emit, main_guard, read_columns, run_folder
+
+FULL_SCALE = 1.0
+WARMUP = 2
+MEMORY_SAMPLES = 4
+MIN_LEVELS = 20
+LEAD = 0.5e-9
+MARGIN = 0.005
+
+
+def falling_edges(time, signal, threshold):
+    """Times where signal falls through threshold, linearly interpolated."""
+    above = signal > threshold
+    index = np.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = (signal[index] - threshold) / (signal[index] - signal[index + 1])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def samples(path):
+    """Held input, residue, decision and output common mode of every period."""
+    time, sample_phase, amplify_phase, vin, vout, high, low, common = read_columns(path, 8)
+    supply = np.max(sample_phase)
+    if supply < 1.0:
+        raise MeasureError(f"{path}: the sampling phase never rises ({supply:.3g} V)")
+    half = supply / 2
+    instants = falling_edges(time, sample_phase, half)
+    ends = falling_edges(time, amplify_phase, half)
+    inputs, residues, decisions, commons = [], [], [], []
+    for instant in instants:
+        later = ends[ends > instant]
+        if later.size == 0:
+            break
+        end = later[0] - LEAD
+        inputs.append(np.interp(instant - LEAD, time, vin))
+        residues.append(np.interp(end, time, vout))
+        commons.append(np.interp(end, time, common))
+        bits = [np.interp(end, time, bit) > half for bit in (high, low)]
+        decisions.append(int(bits[0]) + int(bits[1]) - 1)
+    return np.array(inputs), np.array(residues), np.array(decisions), np.array(commons)
+
+
+def fit_residue(inputs, residues, decisions):
+    """Least-squares fit of r = G v - D S + c over the whole transfer."""
+    inputs = np.asarray(inputs, dtype=float)
+    residues = np.asarray(residues, dtype=float)
+    decisions = np.asarray(decisions, dtype=float)
+    if not (inputs.shape == residues.shape == decisions.shape) or inputs.ndim != 1:
+        raise MeasureError("inputs, residues and decisions differ in shape")
+    if inputs.size < 4:
+        raise MeasureError(f"{inputs.size} points are too few to fit")
+    if not np.all(np.isfinite(inputs)) or not np.all(np.isfinite(residues)):
+        raise MeasureError("a point to fit is not finite")
+    if not set(np.unique(decisions)) <= {-1.0, 0.0, 1.0}:
+        raise MeasureError("a decision lies outside -1, 0 and +1")
+    if np.unique(decisions).size < 2:
+        raise MeasureError("one decision only, so the step cannot be fitted")
+    matrix = np.column_stack([inputs, -decisions, np.ones_like(inputs)])
+    (gain, step, offset), *_ = np.linalg.lstsq(matrix, residues, rcond=None)
+    deviation = residues - matrix @ np.array([gain, step, offset])
+    return {
+        "gain": float(gain),
+        "step": float(step),
+        "offset": float(offset),
+        "linearity_pct": float(np.max(np.abs(deviation)) / FULL_SCALE * 100),
+    }
+
+
+def memory_pct(residues, inputs):
+    """Residue change of one input after +FS and after -FS, last four periods."""
+    after_high, after_low = residues[-3], residues[-1]
+    if abs(inputs[-3] - inputs[-1]) > 1e-3:
+        raise MeasureError(f"memory inputs differ: {inputs[-3]:.4g} V and {inputs[-1]:.4g} V")
+    if not (inputs[-4] > 0.4 and inputs[-2] < -0.4):
+        raise MeasureError("memory periods do not follow +FS and -FS")
+    return abs(after_high - after_low) / FULL_SCALE * 100
+
+
+def main():
+    path = os.path.join(run_folder(), "residue.txt")
+    inputs, residues, decisions, commons = samples(path)
+    if inputs.size < WARMUP + MIN_LEVELS + MEMORY_SAMPLES:
+        raise MeasureError(f"{path}: {inputs.size} periods found, too few")
+    levels = np.arange(inputs.size)[WARMUP:inputs.size - MEMORY_SAMPLES]
+    inside = np.abs(inputs[levels]) <= FULL_SCALE / 2 + MARGIN
+    staircase, beyond = levels[inside], levels[~inside]
+    if staircase.size < MIN_LEVELS:
+        raise MeasureError(f"{path}: {staircase.size} levels inside full scale, too few")
+    fit = fit_residue(inputs[staircase], residues[staircase], decisions[staircase])
+    for name in ("gain", "step", "offset", "linearity_pct"):
+        emit(name, fit[name])
+    emit("memory_pct", memory_pct(residues, inputs))
+    emit("levels", inputs[staircase].size)
+    if beyond.size:
+        # levels past full scale, which redundancy sends to the next stage
+        fitted = fit["gain"] * inputs[beyond] - decisions[beyond] * fit["step"] + fit["offset"]
+        emit("overrange_deviation_pct", float(np.max(np.abs(residues[beyond] - fitted))) / FULL_SCALE * 100)
+    # single-ended output range over full scale, for the switch table
+    emit("output_common_v", float(np.mean(commons[staircase])))
+    emit("output_low_v", float(np.min(commons[staircase] - np.abs(residues[staircase]) / 2)))
+    emit("output_high_v", float(np.max(commons[staircase] + np.abs(residues[staircase]) / 2)))
+
+
+if __name__ == "__main__":
+    main_guard(main)

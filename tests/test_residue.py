@@ -1,0 +1,144 @@
+# ==========================================================================
+#  test_residue.py   residue fit and sampling against known transfers
+# ==========================================================================
+
+import numpy as np
+import pytest
+
+from measure import residue
+from measure.data import MeasureError
+from measure.residue import fit_residue, memory_pct, samples
+
+GAIN = 1.9
+STEP = 0.45
+OFFSET = 0.003
+PERIOD = 50e-9
+
+
+def decide(inputs, threshold=0.125):
+    return (inputs > threshold).astype(int) + (inputs > -threshold).astype(int) - 1
+
+
+def transfer(inputs, decisions):
+    return GAIN * inputs - decisions * STEP + OFFSET
+
+
+def staircase(levels=31):
+    inputs = np.linspace(-0.5, 0.5, levels)
+    decisions = decide(inputs)
+    return inputs, transfer(inputs, decisions), decisions
+
+
+def test_fit_recovers_gain_step_and_offset():
+    fit = fit_residue(*staircase())
+    assert fit["gain"] == pytest.approx(GAIN, abs=1e-9)
+    assert fit["step"] == pytest.approx(STEP, abs=1e-9)
+    assert fit["offset"] == pytest.approx(OFFSET, abs=1e-9)
+    assert fit["linearity_pct"] < 1e-9
+
+
+def test_fit_sees_a_swapped_decision_sign():
+    inputs, residues, decisions = staircase()
+    fit = fit_residue(inputs, residues, -decisions)
+    assert fit["step"] == pytest.approx(-STEP, abs=1e-9)
+
+
+def test_fit_reports_one_bent_point():
+    inputs, residues, decisions = staircase()
+    bent = residues.copy()
+    bent[20] += 0.004
+    fit = fit_residue(inputs, bent, decisions)
+    assert 0.3 < fit["linearity_pct"] <= 0.4
+    assert fit["gain"] == pytest.approx(GAIN, abs=0.01)
+
+
+@pytest.mark.parametrize("arguments", [
+    ([0.1, 0.2], [0.1, 0.2, 0.3], [0, 0]),
+    ([0.1, 0.2, 0.3, 0.4], [0.1, 0.2, 0.3, 0.4], [0, 0, 0, 0]),
+    ([0.1, 0.2, 0.3, 0.4], [0.1, np.nan, 0.3, 0.4], [0, 0, 1, 1]),
+    ([0.1, 0.2, 0.3, 0.4], [0.1, 0.2, 0.3, 0.4], [0, 0, 2, 1]),
+])
+def test_fit_refuses_bad_points(arguments):
+    with pytest.raises(MeasureError):
+        fit_residue(*arguments)
+
+
+@pytest.mark.parametrize("first, second", [(0.1, 0.1006), (0.1006, 0.1)])
+def test_memory_in_both_orders(first, second):
+    inputs = np.array([0.55, 0.2, -0.55, 0.2])
+    residues = np.array([0.6, first, -0.6, second])
+    assert memory_pct(residues, inputs) == pytest.approx(0.06, abs=1e-9)
+
+
+def test_memory_refuses_unequal_inputs():
+    with pytest.raises(MeasureError):
+        memory_pct(np.zeros(4), np.array([0.55, 0.2, -0.55, 0.25]))
+
+
+def write_run(folder, inputs, residues, decisions, supply=1.8):
+    """A residue.txt as the deck writes it, one period per level."""
+    rows = []
+    half = PERIOD / 2
+    step = 0.25e-9
+    for index, (vin, vout, decision) in enumerate(zip(inputs, residues, decisions)):
+        start = index * PERIOD
+        high = supply if decision == 1 else 0.0
+        low = supply if decision >= 0 else 0.0
+        for time in np.arange(start, start + PERIOD, step):
+            sampling = supply if time - start < half else 0.0
+            amplifying = 0.0 if time - start < half else supply
+            output = vout if time - start > half + 2e-9 else 0.0
+            rows.append([time, sampling, amplifying, vin, output, high, low, 0.45])
+    rows.append([len(inputs) * PERIOD, supply, 0.0, 0.0, 0.0, 0.0, 0.0, 0.45])
+    np.savetxt(folder / "residue.txt", np.array(rows))
+
+
+def test_samples_from_a_written_run(tmp_path):
+    inputs, residues, decisions = staircase(9)
+    write_run(tmp_path, inputs, residues, decisions)
+    read_inputs, read_residues, read_decisions, commons = samples(str(tmp_path / "residue.txt"))
+    assert read_inputs == pytest.approx(inputs, abs=1e-12)
+    assert read_residues == pytest.approx(residues, abs=1e-12)
+    assert list(read_decisions) == list(decisions)
+    assert commons == pytest.approx(np.full(9, 0.45))
+
+
+def test_main_prints_the_figures(tmp_path, monkeypatch, capsys):
+    inputs = np.concatenate([[0, 0], np.linspace(-0.56, 0.56, 34), [0.55, 0.2, -0.55, 0.2]])
+    decisions = decide(inputs)
+    residues = transfer(inputs, decisions)
+    residues[-1] += 0.0005
+    residues[2] += 0.003
+    write_run(tmp_path, inputs, residues, decisions)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    residue.main()
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["gain"]) == pytest.approx(GAIN, abs=1e-6)
+    assert float(figures["step"]) == pytest.approx(STEP, abs=1e-6)
+    assert float(figures["memory_pct"]) == pytest.approx(0.05, abs=1e-6)
+    assert int(float(figures["levels"])) == 30
+    assert float(figures["overrange_deviation_pct"]) == pytest.approx(0.3, abs=1e-4)
+    inside = np.abs(inputs[2:-4]) <= 0.505
+    largest = np.max(np.abs(residues[2:-4][inside]))
+    assert float(figures["output_low_v"]) == pytest.approx(0.45 - largest / 2, abs=1e-5)
+    assert float(figures["output_high_v"]) == pytest.approx(0.45 + largest / 2, abs=1e-5)
+
+
+def test_missing_file(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError):
+        residue.main()
+
+
+def test_garbled_file(tmp_path, monkeypatch):
+    (tmp_path / "residue.txt").write_text("0 1.8 0 0.1 0.2 0 0 0\n0.5e-9 1.8 0 x 0.2 0 0 0\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError):
+        residue.main()
+
+
+def test_file_with_nan(tmp_path, monkeypatch):
+    (tmp_path / "residue.txt").write_text("0 1.8 0 0.1 0.2 0 0 0\n0.5e-9 1.8 0 nan 0.2 0 0 0\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError):
+        residue.main()
