@@ -5,27 +5,32 @@
 .subckt comparator INP INN RP RN CK Q QB D VDD VSS
 
 * ---- tail
-XMT    TAIL  CK    VDD   VDD  sky130_fd_pr__pfet_01v8  w=4    l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58
+* A weak tail keeps the tail node's rise small when the comparator fires,
+* so it kicks the shared inputs and taps less. 1.3 ns at tt for 0.2 mV
+* (comparator bench).
+XMT    TAIL  CK    VDD   VDD  sky130_fd_pr__pfet_01v8      w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58
 
 * ---- input and reference pairs
-XMIP   XB    INP   TAIL  VDD  sky130_fd_pr__pfet_01v8_lvt  w=8  l=1  ad=2.32  as=2.32  pd=16.58  ps=16.58
-XMIN   XA    INN   TAIL  VDD  sky130_fd_pr__pfet_01v8_lvt  w=8  l=1  ad=2.32  as=2.32  pd=16.58  ps=16.58
-XMRP   XA    RP    TAIL  VDD  sky130_fd_pr__pfet_01v8_lvt  w=8  l=1  ad=2.32  as=2.32  pd=16.58  ps=16.58
-XMRN   XB    RN    TAIL  VDD  sky130_fd_pr__pfet_01v8_lvt  w=8  l=1  ad=2.32  as=2.32  pd=16.58  ps=16.58
+* 2 um2 each for 3 sigma near 25 mV. Larger pairs kick the flash inputs
+* past its thresholds (flash bench). Near gm/ID of 10 (1.4 uA/um at tt).
+XMIP   XB    INP   TAIL  VDD  sky130_fd_pr__pfet_01v8_lvt  w=4  l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMIN   XA    INN   TAIL  VDD  sky130_fd_pr__pfet_01v8_lvt  w=4  l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMRP   XA    RP    TAIL  VDD  sky130_fd_pr__pfet_01v8_lvt  w=4  l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMRN   XB    RN    TAIL  VDD  sky130_fd_pr__pfet_01v8_lvt  w=4  l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
 
 * ---- latch
-XMPA   OA    OB    XA    VDD  sky130_fd_pr__pfet_01v8_lvt  w=2  l=0.35  ad=0.58  as=0.58  pd=4.58  ps=4.58
-XMPB   OB    OA    XB    VDD  sky130_fd_pr__pfet_01v8_lvt  w=2  l=0.35  ad=0.58  as=0.58  pd=4.58  ps=4.58
-XMNA   OA    OB    VSS   VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.3   ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMNB   OB    OA    VSS   VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.3   ad=0.29   as=0.29   pd=2.58   ps=2.58
+* 2 um2 (p) and 1 um2 (n) keep the latch's share of the offset under the
+* pairs' share after the integration gain.
+XMPA   OA    OB    XA    VDD  sky130_fd_pr__pfet_01v8_lvt  w=4  l=0.5   ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMPB   OB    OA    XB    VDD  sky130_fd_pr__pfet_01v8_lvt  w=4  l=0.5   ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMNA   OA    OB    VSS   VSS  sky130_fd_pr__nfet_01v8      w=2  l=0.5   ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMNB   OB    OA    VSS   VSS  sky130_fd_pr__nfet_01v8      w=2  l=0.5   ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 * ---- reset
-XMC1N  CKB   CK    VSS   VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.5   ad=0.122  as=0.122  pd=1.42   ps=1.42
-XMC1P  CKB   CK    VDD   VDD  sky130_fd_pr__pfet_01v8  w=0.84 l=0.5   ad=0.244  as=0.244  pd=2.26   ps=2.26
-XMC2N  CKD   CKB   VSS   VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.5   ad=0.122  as=0.122  pd=1.42   ps=1.42
-XMC2P  CKD   CKB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=0.84 l=0.5   ad=0.244  as=0.244  pd=2.26   ps=2.26
-XMRXA  XA    CKD   VSS   VSS  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
-XMRXB  XB    CKD   VSS   VSS  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
+* X and O nodes reset on CK itself. A delayed reset of X left the pairs
+* integrating into two minimum switches, whose mismatch set the offset.
+XMRXA  XA    CK    VSS   VSS  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMRXB  XB    CK    VSS   VSS  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
 XMROA  OA    CK    VSS   VSS  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
 XMROB  OB    CK    VSS   VSS  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
 

@@ -5,6 +5,8 @@
 .subckt ladder TOP BOT T1 T2 T3 T4 T5 T6 T7 VSS
 
 * ---- segments
+* 10.1 kohm each, 5.7 uA from the level shifters at 0.46 V span. The
+* middle tap sees 20 kohm, a 10 ns time constant with its 500 fF.
 XR8    TOP  T7   VSS  sky130_fd_pr__res_high_po  w=1  l=30
 XR7    T7   T6   VSS  sky130_fd_pr__res_high_po  w=1  l=30
 XR6    T6   T5   VSS  sky130_fd_pr__res_high_po  w=1  l=30
@@ -15,6 +17,7 @@ XR2    T2   T1   VSS  sky130_fd_pr__res_high_po  w=1  l=30
 XR1    T1   BOT  VSS  sky130_fd_pr__res_high_po  w=1  l=30
 
 * ---- tap decoupling
+* 500 fF each against the kick of up to eight comparators firing at once
 XC7    T7   VSS  sky130_fd_pr__cap_mim_m3_1  w=15.81  l=15.81
 XC6    T6   VSS  sky130_fd_pr__cap_mim_m3_1  w=15.81  l=15.81
 XC5    T5   VSS  sky130_fd_pr__cap_mim_m3_1  w=15.81  l=15.81

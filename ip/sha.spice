@@ -1,0 +1,75 @@
+* ==========================================================================
+*  sha.spice   bottom-plate sample-and-hold with follower outputs
+* ==========================================================================
+
+* Each half tracks its input on the top plates of CA and CB in P1. The
+* reset pulse P1R first zeroes both capacitors, then S0 joins the bottom
+* plates of the two halves and opens on P1E's fall, the sampling instant.
+* In P2 the bottoms of CA and CB go to REFP and REFN, so each gate holds
+* (REFP + REFN)/2 plus half the sampled differential input, and the
+* follower drives the first stage. SG ties the gate to the follower source
+* while tracking, so no charge of the previous sample stays on its Cgs.
+
+* ---- one half --------------------------------------------------------------
+
+.subckt sha_half IN OUT BA BB P1 P1B P1R P2 P2B VBN REFP REFN VDD VSS
+
+* capacitors, 100 fF units
+XCA    G     BA    sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+XCB    G     BB    sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+
+* input switch
+* 0.2 to 0.7 V at the source. Its channel charge lands on the floating
+* gate island when it opens, so its area stays small. W/L of 29 balances
+* that against its on-resistance (sha bench, HD3 -60 dBc at tt).
+XS1    IN    P1    G     VSS   sky130_fd_pr__nfet_01v8_lvt  w=10   l=0.35 ad=2.9   as=2.9   pd=20.58 ps=20.58
+XSG    G     P1    OUT   VSS   sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42
+
+* bottom-plate reset
+XRA    IN    P1R   BA    VSS   sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XRB    IN    P1R   BB    VSS   sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* hold switches, 1.05 and 1.55 V with the gate at 0 V
+XHA    BA    P2B   REFP  VDD   sky130_fd_pr__pfet_01v8_lvt  w=2    l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XHB    BB    P2B   REFN  VDD   sky130_fd_pr__pfet_01v8_lvt  w=2    l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58
+
+* follower in deep n-well, sink and S3, as in the stage
+XF     VDD   G     OUT   OUT   sky130_fd_pr__nfet_01v8      w=6    l=0.5  ad=1.74  as=1.74  pd=12.58 ps=12.58
+XK1    OUT   VBN   KS    VSS   sky130_fd_pr__nfet_01v8      w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58
+XK2    OUT   VBN   KS    VSS   sky130_fd_pr__nfet_01v8      w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58
+XK3    OUT   VBN   KS    VSS   sky130_fd_pr__nfet_01v8      w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58
+XS3    KS    P2    VSS   VSS   sky130_fd_pr__nfet_01v8      w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
+XDNW   OUT   VDD   sky130_fd_pr__diode_pw2nd_05v5 area=29 pj=23
+
+* ---- estimated parasitics
+CPBA   BA    VSS   2f
+CPBB   BB    VSS   2f
+CWG    G     VSS   1.5f
+CWBA   BA    VSS   1f
+CWBB   BB    VSS   1f
+CWOUT  OUT   VSS   2f
+.ends sha_half
+
+* ---- sample-and-hold -------------------------------------------------------
+
+.subckt sha VINP VINN VOP VON P1 P1B P1E P1R P2 P2B VBN REFP REFN VDD VSS
+
+XHP    VINP  VOP   BAP   BBP   P1 P1B P1R P2 P2B VBN REFP REFN VDD VSS sha_half
+XHN    VINN  VON   BAN   BBN   P1 P1B P1R P2 P2B VBN REFP REFN VDD VSS sha_half
+
+* S0, one per capacitor pair
+XS0A   BAP   S0G   BAN   VSS   sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XS0B   BBP   S0G   BBN   VSS   sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* S0 closes only after the reset pulse, so that reset and S0 never short
+* the two inputs together.
+XSEI   P1EN  P1E   VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSEIP  P1EN  P1E   VDD   VDD   sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XS0NA  S0G   P1EN  VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XS0NB  S0G   P1R   VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XS0PA  S0M   P1R   VDD   VDD   sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+XS0PB  S0G   P1EN  S0M   VDD   sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+
+* ---- estimated wire loads
+CWS0G  S0G   VSS   1f
+.ends sha
