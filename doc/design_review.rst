@@ -119,3 +119,60 @@ from the schematic, the model or an extracted layout.
        on the other, each in the middle of its window.
      - logic bench sweeping a decision delay of 0 to 3 ns
      - PENDING_CAPTURE
+
+3. Second review
+================
+
+A second reading of the plan and the specification, again without
+simulation, found the four cases below. Each held for the plan. The table
+gives them in the same form as the first review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 18 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - 11
+     - With exact weights, a stage 6 comparator 11 mV off its threshold
+       moves the residue from 0.252 V (flash 6) to -0.188 V (flash 2), and
+       the sum falls from 129.65 to 129.23, so the code drops by one as the
+       input rises.
+     - serious
+     - The estimator will constrain its weights so that no stage
+       transition lowers the code, and the budget is closed again with
+       them.
+     - a fine ramp on the model, with comparator offsets, at every corner
+     - not built, listed as open
+   * - 12
+     - A fast decision could close a DAC leg while S1 still holds the top
+       plates, and PMOS legs driven by outputs that idle low would
+       conduct through the whole sampling phase.
+     - serious
+     - Each leg is driven by a NAND of its comparator output and PA, so it
+       stays off until S1 has opened and conducts only on a high output.
+     - residue bench with real comparators, at the fast corner, 1.9 V and
+       0 C
+     - RESULT_CROSSING
+   * - 13
+     - A static model misses S/H distortion near Nyquist, so a -52 dBc
+       third harmonic would pass the model rows.
+     - serious
+     - The S/H is benched with a 9.69 MHz sine from the 100 ohm source,
+       loaded by a stage, at every corner, and the model will take its
+       measured harmonics.
+     - sha bench at every corner, then the model bench
+     - RESULT_SHA_CORNERS
+   * - 14
+     - The model SNDR leaves out circuit noise, which the budget puts at
+       0.17 mV2 of a 2.80 mV2 total, enough to decide the 46 dB row.
+     - serious
+     - The model will add the kT/C and .noise estimates of each corner to
+       its SNDR, labelled as estimates, and leave them out only when it is
+       compared with the silent transistor run.
+     - model bench
+     - not built, listed as open

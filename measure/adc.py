@@ -20,14 +20,18 @@ PERIOD = 50e-9
 POINTS = 64
 SIGNAL_BIN = 31
 SETTLE_PERIODS = 8
+FULL_SCALE = 1.0
 LEVEL_DBFS = -0.5
 COMMON_MODE = 0.45
 REFP = 1.55
 REFN = 1.05
 IBIAS = 20e-6
 BLOCK_LEVELS = 25
+TAPS = ["xflash.t1", "xflash.t2", "t3", "xflash.t4", "t5", "xflash.t6", "xflash.t7"]
+BLOCK_NODES = ["inp", "inn", "s0p", "s0n", "s1p", "s1n", "dh", "dl", *TAPS]
 SPICE_INIT = """set num_threads=1
 set ng_nomodcheck
+set norefvalue
 set ngbehavior=hsa
 """
 
@@ -55,7 +59,6 @@ Rrefp    refp_src refp 5
 Vrefn    refn_src 0 {REFN}
 Rrefn    refn_src refn 5
 Ibias    vdd      ibias {IBIAS}
-Rbias    vdd      ibias 10Meg
 
 * clock through 100 ohm, 100 ps edges, high in the first half period
 Vclock   clock_src 0 pulse(0 {{vdd}} 0 100p 100p {PERIOD / 2 - 100e-12:.4g} {PERIOD:.4g})
@@ -100,7 +103,6 @@ def block_deck():
             previous = points[-1].split()[1]
             points.append(f"{change:.5g} {previous}")
             points.append(f"{change + 100e-12:.5g} {value:.5f}")
-    hold_reads = " ".join(f"{(index + 1) * PERIOD - 1e-9:.5g}" for index in range(BLOCK_LEVELS))
     stop = (BLOCK_LEVELS + 1) * PERIOD
     return preamble("converter block runs") + f"""
 * input staircase through 50 ohm a side
@@ -116,41 +118,15 @@ Xsample inp inn s0p s0n P1 P1B P1E P1R P2 P2B vbn refp refn vdd 0 sha
 Xslice1 s0p s0n s1p s1n P2 P2B P2E P2R P1 P1B CK2 t3 t5 vbn refp refn dh dl vdd 0 slice
 Xslice2 s1p s1n s2p s2n P1 P1B P1E P1R P2 P2B CK1 t3 t5 vbn refp refn dh2 dl2 vdd 0 slice
 
-.save v(inp) v(inn) v(s0p) v(s0n) v(s1p) v(s1n) v(dh) v(dl) v(refp_ls) v(refn_ls)
-+ v(xflash.t1) v(xflash.t2) v(t3) v(xflash.t4) v(t5) v(xflash.t6) v(xflash.t7)
-.tran 20p {stop:.5g}
+.save {" ".join(f"v({name})" for name in BLOCK_NODES)}
+* floating capacitor nodes need the tighter reltol to hold their charge
+.options klu reltol=1e-4
+.tran 0.1n {stop:.5g} 0 1n
 .control
 set wr_singlescale
 set wr_vecnames=false
 run
-linearize
-let hold = vector({BLOCK_LEVELS})
-compose holdtimes values {hold_reads}
-let inputs = vector({BLOCK_LEVELS})
-let held = vector({BLOCK_LEVELS})
-let residues = vector({BLOCK_LEVELS})
-let high = vector({BLOCK_LEVELS})
-let low = vector({BLOCK_LEVELS})
-let index = 0
-while index < {BLOCK_LEVELS}
-  let sample_time = holdtimes[index] - {PERIOD / 2:.5g}
-  let hold_time = holdtimes[index]
-  let amplify_time = holdtimes[index] + {PERIOD / 2:.5g}
-  meas tran vin_now find v(inp,inn) at=$&sample_time
-  meas tran vhold_now find v(s0p,s0n) at=$&hold_time
-  meas tran vres_now find v(s1p,s1n) at=$&amplify_time
-  meas tran vhigh_now find v(dh) at=$&amplify_time
-  meas tran vlow_now find v(dl) at=$&amplify_time
-  let inputs[index] = vin_now
-  let held[index] = vhold_now
-  let residues[index] = vres_now
-  let high[index] = vhigh_now
-  let low[index] = vlow_now
-  let index = index + 1
-end
-wrdata blocks.txt inputs held residues high low
-meas tran span_at find v(refp_ls,refn_ls) at={stop - 1e-9:.5g}
-wrdata taps.txt v(xflash.t1) v(xflash.t2) v(t3) v(xflash.t4) v(t5) v(xflash.t6) v(xflash.t7)
+wrdata blocks.txt {" ".join(f"v({name})" for name in BLOCK_NODES)}
 .endc
 .end
 """
@@ -158,13 +134,30 @@ wrdata taps.txt v(xflash.t1) v(xflash.t2) v(t3) v(xflash.t4) v(t5) v(xflash.t6) 
 
 def block_figures(folder):
     simulate(folder, "blocks", block_deck())
-    _, inputs, held, residues, high, low = read_columns(os.path.join(folder, "blocks.txt"), 6)
-    sample_gain = float(np.polyfit(inputs, held, 1)[0])
+    table = read_columns(os.path.join(folder, "blocks.txt"), len(BLOCK_NODES) + 1)
+    time, trace = table[0], dict(zip(BLOCK_NODES, table[1:]))
+    if time[-1] < BLOCK_LEVELS * PERIOD + PERIOD / 2:
+        raise MeasureError(f"the block run stopped at {time[-1]:.4g} s")
+
+    def at(name, moments):
+        return np.interp(moments, time, trace[name])
+
+    # level k is sampled at the end of P1 of period k and held in P2
+    ends = (np.arange(BLOCK_LEVELS) + 1) * PERIOD
+    sampled = ends - PERIOD / 2 - 1e-9
+    held_at = ends - 1e-9
+    amplified_at = ends + PERIOD / 2 - 1e-9
+    inputs = at("inp", sampled) - at("inn", sampled)
+    held = at("s0p", held_at) - at("s0n", held_at)
+    residues = at("s1p", amplified_at) - at("s1n", amplified_at)
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    decisions = (high > vdd / 2).astype(int) + (low > vdd / 2).astype(int) - 1
+    decisions = (at("dh", amplified_at) > vdd / 2).astype(int) \
+        + (at("dl", amplified_at) > vdd / 2).astype(int) - 1
+
+    sample_gain = float(np.polyfit(inputs, held, 1)[0])
     fitted = fit_residue(held, residues, decisions)
-    taps = read_columns(os.path.join(folder, "taps.txt"), 8)[1:, -1]
-    thresholds = np.array([taps[k + 1 - 1] - taps[7 - k - 1] for k in range(7)])
+    taps = [trace[name][-1] for name in TAPS]
+    thresholds = np.array([taps[k] - taps[6 - k] for k in range(7)])
     flash_step = float(np.mean(np.diff(thresholds)))
     return sample_gain, fitted, flash_step
 
@@ -175,15 +168,14 @@ def block_figures(folder):
 
 def converter_deck(folder):
     frequency = SIGNAL_BIN / POINTS / PERIOD
-    amplitude = 0.5 * 10 ** (LEVEL_DBFS / 20) / 2
-    periods = SETTLE_PERIODS + POINTS
-    stop = periods * PERIOD
+    amplitude = FULL_SCALE * 10 ** (LEVEL_DBFS / 20) / 4
+    stop = (SETTLE_PERIODS + POINTS) * PERIOD
     start = SETTLE_PERIODS * PERIOD
-    bits = " ".join(f"d{index}" for index in range(12))
-    flash = " ".join(f"f{index}" for index in range(7))
-    digital_in = " ".join(f"clk_digital reset_digital "
-                          + " ".join(f"d{index}_digital" for index in range(12)) + " "
-                          + " ".join(f"f{index}_digital" for index in range(7)) for _ in [0])
+    stages = [f"d{index}" for index in range(12)]
+    flash = [f"f{index}" for index in range(7)]
+    analog = ["clk", "reset_src", *stages, *flash]
+    digital = [f"{name}_digital" for name in analog]
+    codes = [f"code{index}" for index in reversed(range(8))]
     return preamble("whole converter, coherent sine") + f"""
 * sine at {SIGNAL_BIN}/{POINTS} of fs, {LEVEL_DBFS} dBFS, 100 ohm differential source
 Vinp inp_src 0 sin({COMMON_MODE} {amplitude:.6f} {frequency:.8g} 0 0 0)
@@ -191,17 +183,23 @@ Vinn inn_src 0 sin({COMMON_MODE} {-amplitude:.6f} {frequency:.8g} 0 0 0)
 Rinp inp_src inp 50
 Rinn inn_src inn 50
 
-Xadc inp inn clk ibias refp refn vdd 0 {bits} {flash} adc
+Xadc inp inn clk ibias refp refn vdd 0 {" ".join(stages)} {" ".join(flash)} adc
 
-* correction logic in Icarus
-Vreset reset_src 0 pwl(0 0 {2 * PERIOD:.4g} 0 {2 * PERIOD + 100e-12:.4g} {{vdd}})
-Abridge [clk reset_src {bits} {flash}] [{digital_in}] bridge
+* correction logic in Icarus, released after two periods
+* The first node of a d_cosim vector is its most significant bit.
+Vreset reset_src 0 pwl(0 0 {2 * PERIOD + 10e-9:.4g} 0 {2 * PERIOD + 10.1e-9:.4g} {{vdd}})
+Abridge [{" ".join(analog)}]
++ [{" ".join(digital)}] bridge
 .model bridge adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p)
-Alogic [{digital_in}] [{" ".join(f"code{index}" for index in range(8))}] logic
+Alogic [{" ".join(digital)}]
++ [{" ".join(codes)}] logic
 .model logic d_cosim simulation="ivlng" sim_args=["adc_cosim"]
 
-.save i(Vdd) {" ".join(f"v({name})" for name in bits.split() + flash.split())}
-.tran 50p {stop:.5g}
+* XSPICE devices cut trtol to 1, which more than doubles the timepoints.
+* The analog blocks alone run at the default of 7.
+.options klu xtrtol=7
+.save i(Vdd) {" ".join(f"v({name})" for name in stages + flash)}
+.tran 0.1n {stop:.5g} 0 1n
 .control
 run
 meas tran supply_current avg i(Vdd) from={start:.5g} to={stop:.5g}
@@ -254,7 +252,8 @@ def main():
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
     figures = analyse(read_codes(folder) - 128, SIGNAL_BIN)
-    power = (abs(figure(output, "supply_a")) + IBIAS) * vdd
+    # IBIAS is drawn from VDD, so i(Vdd) counts it
+    power = abs(figure(output, "supply_a")) * vdd
     emit("sample_gain", sample_gain)
     emit("stage_gain", fitted["gain"])
     emit("stage_step", fitted["step"])
