@@ -10,19 +10,14 @@ sample-and-hold distortion with a full-scale sine near Nyquist
 .include ../ip/clockgen.spice
 
 .param vdd = 1.8
-* Gear integration. With trapezoidal steps the time step collapsed
-* ("timestep too small") inside a track phase.
-.options num_threads=1 method=gear
+* The default reltol leaves charge errors of about 2 mV on the floating
+* capacitor nodes. KLU is several times faster than the default solver.
+.options num_threads=1 reltol=1e-4 klu
 
 * ---- supplies and references
 VDD     vdd     0       {vdd}
-* The reference pins reach the hold switches through about 10 ohm of
-* routing. Ideal sources straight on the switches stalled the time step
-* at ff_hot.
-VREFP   refpin  0       1.55
-VREFN   refnin  0       1.05
-RREFP   refpin  refp    10
-RREFN   refnin  refn    10
+VREFP   refp    0       1.55
+VREFN   refn    0       1.05
 IBIAS   vdd     ibias   20u
 
 XB      ibias   refp    refn    vbn     top     bot     vdd     0       bias
@@ -44,15 +39,15 @@ RCLK    sclk    clk     100
 XCG     clk p1 p1b p1e p1r p2 p2b p2e p2r ck1 ck2 vdd 0 clockgen
 
 * clock loads of the rest of the converter, as in the clock generator
-* bench less the S/H, stage 1 and its comparators here
-CP1     p1      0       1.4p
-CP2     p2      0       1.4p
-CP1B    p1b     0       0.45p
-CP2B    p2b     0       0.45p
-CP1E    p1e     0       0.28p
-CP2E    p2e     0       0.28p
-CP1R    p1r     0       0.18p
-CP2R    p2r     0       0.18p
+* bench less the S/H, stages 1 and 2 and stage 1's comparators here
+CP1     p1      0       1.35p
+CP2     p2      0       1.35p
+CP1B    p1b     0       0.42p
+CP2B    p2b     0       0.42p
+CP1E    p1e     0       0.26p
+CP2E    p2e     0       0.26p
+CP1R    p1r     0       0.16p
+CP2R    p2r     0       0.16p
 CCK1    ck1     0       0.24p
 CCK2    ck2     0       0.4p
 
@@ -66,9 +61,13 @@ XSH     vinp vinn vop von p1 p1b p1e p1r p2 p2b vbn refp refn vdd 0 sha
 XS1     vop von s1p s1n 0 0 0 0 p2 p2b p2e p2r p1 p1b vbn refp refn vdd 0 stage
 CGP     vop     0       20f
 CGN     von     0       20f
-* stage 2's input, about 460 fF a side with its parasitics
-XC2P    s1p     0       sky130_fd_pr__cap_mim_m3_1  w=15.16  l=15.16
-XC2N    s1n     0       sky130_fd_pr__cap_mim_m3_1  w=15.16  l=15.16
+* Stage 2 samples stage 1's output in P1 only. A fixed capacitor on that
+* output hung 460 fF on the S/H output in P2 through stage 1's S1 and SG
+* and left a 7 ns settling tail.
+XS2     s1p s1n s2p s2n 0 0 0 0 p1 p1b p1e p1r p2 p2b vbn refp refn vdd 0 stage
+* stage 3's input, about 460 fF a side with its parasitics
+XC3P    s2p     0       sky130_fd_pr__cap_mim_m3_1  w=15.16  l=15.16
+XC3N    s2n     0       sky130_fd_pr__cap_mim_m3_1  w=15.16  l=15.16
 
 * ---- held samples
 * Sample k is taken near 35 ns + k 50 ns (P1E's fall) and read 1 ns before
@@ -80,7 +79,8 @@ XC2N    s1n     0       sky130_fd_pr__cap_mim_m3_1  w=15.16  l=15.16
 set wr_singlescale
 shell rm -f held.txt
 save v(p1e) v(sinp) v(sinn) v(vop) v(von)
-tran 1n 3.41u
+* 0.25 ns and reltol=1e-5 move the third harmonic by less than 0.4 dB.
+tran 0.5n 3.41u 0 0.5n
 let half = 0.9
 let k = 4
 let bad = 0

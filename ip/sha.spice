@@ -15,31 +15,33 @@
 .subckt sha_half IN OUT BA BB P1 P1B P1R P2 P2B VBN REFP REFN VDD VSS
 
 * capacitors, 100 fF units
-XCA    G     BA    sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-XCB    G     BB    sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+XCA    G     BA    sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07   $ bottom plate to REFP in hold
+XCB    G     BB    sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07   $ bottom plate to REFN in hold
 
 * input switch
-* 0.2 to 0.7 V at the source. Its channel charge lands on the floating
-* gate island when it opens, so its area stays small. W/L of 29 balances
-* that against its on-resistance (sha bench, HD3 -60 dBc at tt).
-XS1    IN    P1    G     VSS   sky130_fd_pr__nfet_01v8_lvt  w=10   l=0.35 ad=2.9   as=2.9   pd=20.58 ps=20.58
-XSG    G     P1    OUT   VSS   sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42
+* Its channel charge lands on the gate island when it opens and pulls the
+* gate common mode down, so its area stays small. At 0.35 um, widths of
+* 7, 10 and 14 um gave -67.4, -68.5 and -68.6 dBc third harmonic at
+* ss_cold, and 14 um gave -68.3 against -69.1 dBc at ff_hot.
+XS1    IN    P1    G     VSS   sky130_fd_pr__nfet_01v8_lvt  w=10   l=0.35 ad=2.9   as=2.9   pd=20.58 ps=20.58  $ passes 0.2 to 0.7 V, flat optimum of distortion
+XSG    G     P1    OUT   VSS   sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42   $ minimum, only 5 fF at OUT
 
 * bottom-plate reset
-XRA    IN    P1R   BA    VSS   sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
-XRB    IN    P1R   BB    VSS   sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XRA    IN    P1R   BA    VSS   sky130_fd_pr__nfet_01v8_lvt  w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58   $ as in the stage, under 4.2 kohm x 100 fF at ss_cold
+XRB    IN    P1R   BB    VSS   sky130_fd_pr__nfet_01v8_lvt  w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
 
-* hold switches, 1.05 and 1.55 V with the gate at 0 V
-XHA    BA    P2B   REFP  VDD   sky130_fd_pr__pfet_01v8_lvt  w=2    l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58
+* hold switches
+XHA    BA    P2B   REFP  VDD   sky130_fd_pr__pfet_01v8_lvt  w=2    l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 5 kohm x 100 fF at 1.05 V, 0.5 ns
 XHB    BB    P2B   REFN  VDD   sky130_fd_pr__pfet_01v8_lvt  w=2    l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 * follower in deep n-well, sink and S3, as in the stage
-XF     VDD   G     OUT   OUT   sky130_fd_pr__nfet_01v8      w=6    l=0.5  ad=1.74  as=1.74  pd=12.58 ps=12.58
-XK1    OUT   VBN   KS    VSS   sky130_fd_pr__nfet_01v8      w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58
-XK2    OUT   VBN   KS    VSS   sky130_fd_pr__nfet_01v8      w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58
-XK3    OUT   VBN   KS    VSS   sky130_fd_pr__nfet_01v8      w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58
-XS3    KS    P2    VSS   VSS   sky130_fd_pr__nfet_01v8      w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
-XDNW   OUT   VDD   sky130_fd_pr__diode_pw2nd_05v5 area=29 pj=23
+* An nfet_01v8 follower left the output common mode at 0.39 V at ss_cold
+* and the low side's sink near the edge of saturation.
+XF     VDD   G     OUT   OUT   sky130_fd_pr__nfet_01v8_lvt  w=6    l=0.5  ad=1.74  as=1.74  pd=12.58 ps=12.58  $ 10 uA/um, gm/ID 9.2 to 10.3, Vgs 0.66 to 0.73 V
+XK1    OUT   VBN   KS    VSS   sky130_fd_pr__nfet_01v8      w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ mirror unit, 20 uA, gm/gds 150
+XK2    OUT   VBN   KS    VSS   sky130_fd_pr__nfet_01v8      w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ mirror unit
+XK3    OUT   VBN   KS    VSS   sky130_fd_pr__nfet_01v8      w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ mirror unit
+XS3    KS    P2    VSS   VSS   sky130_fd_pr__nfet_01v8      w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 200 ohm, 12 mV at 60 uA
 
 * ---- estimated parasitics
 CPBA   BA    VSS   2f
@@ -48,6 +50,10 @@ CWG    G     VSS   1.5f
 CWBA   BA    VSS   1f
 CWBB   BB    VSS   1f
 CWOUT  OUT   VSS   2f
+* p-well to deep n-well junction, 7 um x 4 um. A capacitor stands for the
+* well diode, whose kit model stalled the transient at ss_cold. The well
+* is marked in the layout.
+CDNW   OUT   VDD   5f
 .ends sha_half
 
 * ---- sample-and-hold -------------------------------------------------------
@@ -58,14 +64,14 @@ XHP    VINP  VOP   BAP   BBP   P1 P1B P1R P2 P2B VBN REFP REFN VDD VSS sha_half
 XHN    VINN  VON   BAN   BBN   P1 P1B P1R P2 P2B VBN REFP REFN VDD VSS sha_half
 
 * S0, one per capacitor pair
-XS0A   BAP   S0G   BAN   VSS   sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
-XS0B   BBP   S0G   BBN   VSS   sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XS0A   BAP   S0G   BAN   VSS   sky130_fd_pr__nfet_01v8_lvt  w=0.5  l=0.5  ad=0.145 as=0.145 pd=1.58  ps=1.58   $ as in the stage, small gate edge on the sampled common mode
+XS0B   BBP   S0G   BBN   VSS   sky130_fd_pr__nfet_01v8_lvt  w=0.5  l=0.5  ad=0.145 as=0.145 pd=1.58  ps=1.58
 
 * S0 closes only after the reset pulse, so that reset and S0 never short
 * the two inputs together.
 XSEI   P1EN  P1E   VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSEIP  P1EN  P1E   VDD   VDD   sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XS0NA  S0G   P1EN  VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XS0NA  S0G   P1EN  VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ fast fall sets the sampling instant
 XS0NB  S0G   P1R   VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XS0PA  S0M   P1R   VDD   VDD   sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
 XS0PB  S0G   P1EN  S0M   VDD   sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58

@@ -27,6 +27,7 @@ REFP = 1.55
 REFN = 1.05
 IBIAS = 20e-6
 BLOCK_LEVELS = 25
+WARMUP_PERIODS = 2
 TAPS = ["xflash.t1", "xflash.t2", "t3", "xflash.t4", "t5", "xflash.t6", "xflash.t7"]
 BLOCK_NODES = ["inp", "inn", "s0p", "s0n", "s1p", "s1n", "dh", "dl", *TAPS]
 SPICE_INIT = """set num_threads=1
@@ -95,15 +96,15 @@ def figure(text, name):
 
 def block_deck():
     levels = np.linspace(-0.5, 0.5, BLOCK_LEVELS)
-    points_p, points_n = ["0 {:.5f}".format(COMMON_MODE + levels[0] / 2)], \
-                         ["0 {:.5f}".format(COMMON_MODE - levels[0] / 2)]
-    for index, level in enumerate(levels[1:], start=1):
-        change = index * PERIOD - PERIOD / 4
+    points_p = [f"0 {COMMON_MODE:.5f}"]
+    points_n = [f"0 {COMMON_MODE:.5f}"]
+    for index, level in enumerate(levels):
+        change = (index + WARMUP_PERIODS) * PERIOD - PERIOD / 4
         for points, value in ((points_p, COMMON_MODE + level / 2), (points_n, COMMON_MODE - level / 2)):
             previous = points[-1].split()[1]
             points.append(f"{change:.5g} {previous}")
             points.append(f"{change + 100e-12:.5g} {value:.5f}")
-    stop = (BLOCK_LEVELS + 1) * PERIOD
+    stop = (BLOCK_LEVELS + WARMUP_PERIODS + 1) * PERIOD
     return preamble("converter block runs") + f"""
 * input staircase through 50 ohm a side
 Vinp inp_src 0 pwl({' '.join(points_p)})
@@ -136,14 +137,14 @@ def block_figures(folder):
     simulate(folder, "blocks", block_deck())
     table = read_columns(os.path.join(folder, "blocks.txt"), len(BLOCK_NODES) + 1)
     time, trace = table[0], dict(zip(BLOCK_NODES, table[1:]))
-    if time[-1] < BLOCK_LEVELS * PERIOD + PERIOD / 2:
+    if time[-1] < (BLOCK_LEVELS + WARMUP_PERIODS) * PERIOD + PERIOD / 2:
         raise MeasureError(f"the block run stopped at {time[-1]:.4g} s")
 
     def at(name, moments):
         return np.interp(moments, time, trace[name])
 
-    # level k is sampled at the end of P1 of period k and held in P2
-    ends = (np.arange(BLOCK_LEVELS) + 1) * PERIOD
+    # level k is sampled at the end of P1 of its period and held in P2
+    ends = (np.arange(BLOCK_LEVELS) + WARMUP_PERIODS + 1) * PERIOD
     sampled = ends - PERIOD / 2 - 1e-9
     held_at = ends - 1e-9
     amplified_at = ends + PERIOD / 2 - 1e-9

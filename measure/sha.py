@@ -64,6 +64,8 @@ def main():
     emit("sfdr_db", result["sfdr_db"])
     emit("gain", result["gain"])
     emit("output_cm_v", float(np.mean(common)))
+    # lowest single-ended output, the sink's headroom
+    emit("output_low_v", float(np.min(common - np.abs(held) / 2)))
 
 
 if __name__ == "__main__":

@@ -78,3 +78,4 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     assert float(printed["hd3_dbc"]) == pytest.approx(-62.0, abs=0.01)
     assert float(printed["gain"]) == pytest.approx(0.93, rel=1e-5)
     assert float(printed["output_cm_v"]) == pytest.approx(0.55)
+    assert float(printed["output_low_v"]) == pytest.approx(0.55 - 0.93 * 0.25, abs=2e-3)
