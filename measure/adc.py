@@ -197,8 +197,10 @@ Alogic [{" ".join(digital)}]
 .model logic d_cosim simulation="ivlng" sim_args=["adc_cosim"]
 
 * XSPICE devices cut trtol to 1, which more than doubles the timepoints.
-* The analog blocks alone run at the default of 7.
-.options klu xtrtol=7
+* The analog blocks alone run at the default of 7. The default reltol
+* leaves charge errors on the S/H's floating nodes that read as a third
+* harmonic of -37 dBc at ff_hot.
+.options klu xtrtol=7 reltol=3e-4
 .save i(Vdd) {" ".join(f"v({name})" for name in stages + flash)}
 .tran 0.1n {stop:.5g} 0 1n
 .control
