@@ -41,7 +41,10 @@ from the schematic, the model or an extracted layout.
        the same reset.
      - startup bench, S/H and two slices for 100 periods from 0 V and from
        VDD on the S0 nodes
-     - PENDING_STARTUP
+     - Drift 0.003 mV at tt and 0.005 mV at ss_cold. The gate common
+       mode settles at 1.17 to 1.21 V, 113 to 128 mV under the planned
+       1.30 V, so the level goal is missed and listed as open
+       (startup bench, schematic).
    * - 2
      - The follower gate kept charge that depended on the previous residue, so
        1 to 18% of it leaked into the next one.
@@ -49,7 +52,8 @@ from the schematic, the model or an extracted layout.
      - SG ties the follower gate to its source while the stage samples.
      - residue bench, memory_pct (same input after +FS and -FS), and the
        whole-converter run at 31/64 of fs
-     - PENDING_MEMORY
+     - 0.012% at tt, 0.0015% at ss_cold, 0.0004% at ff_hot (residue
+       bench, schematic).
    * - 3
      - At ss_cold both devices of a transmission gate were off from 0.8 to
        1.05 V, where REFN and the stack node lay.
@@ -58,7 +62,12 @@ from the schematic, the model or an extracted layout.
        nfet_01v8_lvt switches of about 0.5 um below 1.0 V.
      - switches bench at the three corners and the fast, hot, 1.7 V crossing,
        residue bench at ss_cold with D = +1 and D = 0
-     - PENDING_SWITCHES
+     - S4, DAC legs, S3 and the S/H input switch keep at least 0.33 V.
+       S1, reset, SG and S0 keep 0.15 V only up to 0.84 V at ss_cold,
+       which covers the 0.30 to 0.83 V that the stage passes but not the
+       planned 1.0 V, so the item is listed as open. Residue at ss_cold
+       gives a gain of 1.900 and 0.053% linearity (switches and residue
+       benches, schematic).
    * - 4
      - Parasitics at the gate and the stack node hold sampled charge, so the
        DAC step is 4 to 7% short of G Vref/2.
@@ -66,7 +75,10 @@ from the schematic, the model or an extracted layout.
      - The residue bench fits gain, step and offset together. The weights use
        the measured gain and step.
      - residue bench, step and gain printed apart
-     - PENDING_STEP
+     - Step 0.436 to 0.446 V, fitted with the gain and offset, leaving
+       at most 0.053% of full scale (residue bench, schematic). The
+       converter's weights use the gain and step that its own block run
+       fits.
    * - 5
      - With 75 fF units the stage gain was 1.83 to 1.86, too low for the error
        budget, which needs at least 1.85.
@@ -75,7 +87,8 @@ from the schematic, the model or an extracted layout.
        1 um, minimum switches on the gate and stack nodes.
      - residue bench at every corner, goal of 1.85, then the budget at the
        measured worst gain
-     - PENDING_GAIN
+     - 1.883 to 1.900 over the three corners, goal met on the schematic.
+       The extracted stage is not drawn yet (residue bench).
    * - 6
      - Seven flash comparators at the 60 mV row add 0.19 mV2 on average, twice
        the budget.
@@ -84,7 +97,9 @@ from the schematic, the model or an extracted layout.
        (7/8) sigma squared over the back-end gain squared.
      - comparator bench over 50 mismatch samples, 300-seed Monte Carlo in the
        error budget
-     - PENDING_OFFSET
+     - 3 sigma of 36.1 mV over 50 samples at tt, so the 60 mV row is
+       met and the 30 mV goal is missed and listed as open (comparator
+       bench, schematic).
    * - 7
      - With the input common mode at 0.60 V the S/H switch had almost no
        overdrive at the top of the range, giving -51 dBc third harmonic.
@@ -92,7 +107,8 @@ from the schematic, the model or an extracted layout.
      - Input common mode 0.45 V, lvt switch of about 0.5 um sized for -60 dBc.
      - sha bench at ss_cold and at the fast, hot, 1.7 V crossing with a
        9.69 MHz full-scale sine from 100 ohm
-     - PENDING_SHA
+     - -71.6 dBc at tt, -68.5 dBc at ss_cold, -69.1 dBc at ff_hot and
+       -69.9 dBc at ff_hot with 1.7 V (sha bench, schematic).
    * - 8
      - The CI plan left out the faults and the converter bench's own block
        runs, and undercounted the converter.
@@ -100,7 +116,9 @@ from the schematic, the model or an extracted layout.
      - Phased CI, 72 periods, only the D outputs and supply current saved,
        faults on short benches.
      - CPU time and step count of each whole-converter run in the datasheet
-     - PENDING_CPU
+     - 706 s and 29009 timepoints at tt, 734 s at ss_cold and 672 s at
+       ff_hot for the whole-converter transient on one thread (adc bench,
+       schematic).
    * - 9
      - A late decision at ss_cold could leave the previous bit on the DAC, so
        the gate first stepped the wrong way.
@@ -110,7 +128,9 @@ from the schematic, the model or an extracted layout.
        output D holds the decision.
      - settling bench at ss_cold with the input 0.2 mV past the threshold and
        the previous decision opposite
-     - PENDING_LATE
+     - 12.4 ns at ss_cold with the input 0.2 mV past T5 - T3 at the
+       ladder. The comparator's own threshold was not searched
+       (settling bench, schematic).
    * - 10
      - Odd and even stages decide half a period apart, so one capture edge
        could slip a decision by a whole period.
@@ -118,7 +138,10 @@ from the schematic, the model or an extracted layout.
      - Odd stages and the flash are captured on one CLK edge and even stages
        on the other, each in the middle of its window.
      - logic bench sweeping a decision delay of 0 to 3 ns
-     - PENDING_CAPTURE
+     - No code change and no unknown output over 20 runs of 160
+       samples, with group delays of 0, 1.5 and 3 ns and a clock insertion
+       delay of 0 or 3 ns (Icarus bench in the test suite). The flow's
+       input delays come with the flow.
 
 3. Second review
 ================
@@ -157,7 +180,8 @@ gives them in the same form as the first review.
        stays off until S1 has opened and conducts only on a high output.
      - residue bench with real comparators, at the fast corner, 1.9 V and
        0 C
-     - RESULT_CROSSING
+     - Gain 1.887, linearity 0.044% and memory 0.004% at ff, 1.9 V,
+       0 C (residue bench with its real comparators, schematic).
    * - 13
      - A static model misses S/H distortion near Nyquist, so a -52 dBc
        third harmonic would pass the model rows.
@@ -166,7 +190,8 @@ gives them in the same form as the first review.
        loaded by a stage, at every corner, and the model will take its
        measured harmonics.
      - sha bench at every corner, then the model bench
-     - RESULT_SHA_CORNERS
+     - -68.5 to -71.6 dBc at the three corners (sha bench,
+       schematic). The model is not built yet.
    * - 14
      - The model SNDR leaves out circuit noise, which the budget puts at
        0.17 mV2 of a 2.80 mV2 total, enough to decide the 46 dB row.

@@ -73,3 +73,89 @@ switches are now 2 um wide, and 4 um on C2.
 The residue bench first read the output 50 ps before the next stage's S0
 edge and caught that edge, which added millivolts of scatter. It now reads
 0.5 ns before the edge.
+
+8. Comparator offset set by a delayed reset
+===========================================
+
+The first comparator reset its X nodes from CK delayed by two inverters.
+For that time the tail was already on, so the input pairs integrated into
+two minimum reset switches whose mismatch set the offset, with a sigma of
+20 mV over 8 samples. The X nodes now reset on CK itself, which gave a
+sigma of about 5 mV over 5 samples before the pairs were resized for
+kickback.
+
+9. Flash thresholds moved by comparator kickback
+================================================
+
+With input pairs of 8/1 um the tail rose 0.7 V when CK2 fell and kicked
+the shared flash inputs by up to 0.26 V. The stage 6 follower pulls them
+back with only 60 uA, so 18 of 108 flash decisions were wrong. The pairs
+are now 4/0.5 um with a 1.5 um tail, and 400 fF at each flash input
+absorbs the kick. The flash bench shows no wrong decision at any corner.
+
+10. Clock switches at the pair drains
+=====================================
+
+Moving the comparator's clock switch from the tail to the pair drains
+removed the tail swing, but the precharged drain nodes dumped their charge
+onto the X nodes at once and the latch fired without integrating, with
+offsets up to 100 mV. The tail switch was kept.
+
+11. S/H input switch charge on the floating gate
+================================================
+
+An input switch of 20/0.5 um left about 35 fC on the floating gate when it
+opened. The gate common mode fell from 1.30 to 1.14 V, and the third
+harmonic of the held samples was -45 dBc at tt. The switch is now
+10/0.35 um.
+
+12. S/H stalled at ss_cold
+==========================
+
+With the kit's well diode on the S/H follower's source, the ss_cold
+transient stopped with "timestep too small". A 5 fF capacitor stands for
+the junction, as in the stage.
+
+13. S/H distortion read through the bench's own error
+=====================================================
+
+The S/H bench first gave a third harmonic of -53.5 dBc and an SNDR of
+48 dB. Both came from charge errors at the default reltol with Gear
+integration and 1 ns steps. With reltol of 1e-4, KLU and a 0.5 ns maximum
+step the same circuit reads -68.8 dBc at tt.
+
+14. Wrong load model in the S/H bench
+=====================================
+
+A fixed 460 fF capacitor on stage 1's output stood for stage 2, but in P2
+it hung on the S/H output through stage 1's S1 and SG and left a settling
+tail of about 7 ns. A real stage 2, which samples only in P1, now loads
+stage 1. The S/H gain rose from 0.948 to between 0.967 and 0.973.
+
+15. Low S/H output common mode at ss_cold
+=========================================
+
+With an nfet_01v8 follower the S/H output common mode was 0.39 V at
+ss_cold, and the low side's sink was near the edge of saturation. The
+lvt follower of the stage gives 0.52 V, with the lowest output at 0.28 V.
+
+16. Converter weights fitted on the first period
+================================================
+
+The converter bench's block run read its first level in the first period
+after the operating point, before the circuit had settled. That level lay
+3.6 to 9.8 mV off the line, pulled the fitted stage gain at ff_hot from
+1.88 to 1.84, and the weights followed. The staircase now starts after two
+idle periods.
+
+17. Third harmonic of -37 dBc from the converter's reltol
+=========================================================
+
+The whole converter gave an SNDR of 37 dB at ff_hot and 42 dB at ss_cold,
+with a smooth cubic error of about 2 codes. A rerun of the same deck at
+ff_hot that also saved the held samples showed a cubic term of 0.26 V/V3
+in the S/H, while the S/H bench at reltol 1e-4 showed none. At the default
+reltol of 1e-3 the S/H's floating nodes carry charge errors that grow with
+the signal. In a 24-period run at a reltol of 3e-4 the cubic term fell to
+0.007 V/V3 and the error left after a straight-line fit to 0.15 mV rms,
+at 1.7 times the CPU time. The converter deck now runs at 3e-4.

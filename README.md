@@ -49,7 +49,51 @@ The blocks and their ports are listed in the table below.
 
 ## 2. Results
 
-RESULTS_TABLE
+All figures below come from one run of `signoff run signoff/adc.toml`
+on the schematic (no block is drawn yet), with estimated wire loads and
+MIM bottom-plate parasitics. The model, the flow and the layout are not
+built yet, so their rows are open and listed in `signoff/pending`.
+
+The table below gives each row of the specification with its figure at
+each corner.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Stage gain | 1.8 to 1.97 | 1.893 | 1.901 | 1.884 |
+| Residue linearity (% of FS) | at most 0.1 | 0.053 | 0.040 | 0.053 |
+| Stage settling to 0.1% (ns) | at most 20 | 9.9 | 12.4 | 8.1 |
+| Comparator offset, 3 sigma of 50 samples (mV) | at most 60 | 36.1 | | |
+| Whole-converter SNDR (dB) | at least 45 at tt, 44 elsewhere | 47.4 | 47.3 | 48.9 |
+| Whole-converter SFDR (dB) | none | 54.2 | 56.2 | 56.5 |
+| Power, VDD and IBIAS (mW) | at most 3 at tt | 1.13 | 1.02 | 1.28 |
+| Model SNDR and SFDR, model agreement | | not built | not built | not built |
+
+The design review's own bounds are goals of the same run, shown in the
+next table.
+
+| Goal | Bound | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Stage gain | at least 1.85 | 1.893 | 1.901 | 1.884 |
+| Residue memory (% of FS) | at most 0.1 | 0.0027 | 0.0041 | 0.0053 |
+| Comparator offset, 3 sigma (mV) | at most 30 | 36.1 (open) | | |
+| Start-up drift of the gate common mode (mV) | at most 10 | 0.003 | 0.005 | 7.1 |
+| Gate common mode against 1.30 V (mV) | at most 100 | 128 (open) | 113 (open) | 169 (open) |
+| S/H third harmonic at 9.69 MHz (dBc) | at most -60 | -71.6 | -68.5 | -69.1 |
+
+The whole-converter run converts a 64-point coherent sine at 31/64 of
+20 MS/s and -0.5 dBFS from a 100 ohm differential source, with weights
+derived from the gains and steps that its own block run measures at the
+same corner. Its transient on one thread took the CPU time below, with
+the correction logic running in Icarus through d_cosim.
+
+| Corner | Transient CPU time (s) | Timepoints |
+|---|---|---|
+| tt | 706 | 29009 |
+| ss_cold | 734 | 29034 |
+| ff_hot | 672 | 28114 |
+
+The CPU times were measured while the other benches of the run shared the
+machine's eight cores.
 
 ## 3. Use
 
