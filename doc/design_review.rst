@@ -20,7 +20,11 @@ and the bench or run that covers it, with the result of the last run.
 ===========
 
 The results column names the run that made each figure and whether it comes
-from the schematic, the model or an extracted layout.
+from the schematic, the model or an extracted layout. Unless it says
+otherwise, a figure comes from the run of the sign-off configuration whose
+results the README gives. The switch sweep, the S/H distortion at 1.7 V and
+the crossing at the fast corner, 1.9 V and 0 C come from single-bench runs
+of the same configuration.
 
 .. list-table::
    :header-rows: 1
@@ -41,9 +45,9 @@ from the schematic, the model or an extracted layout.
        the same reset.
      - startup bench, S/H and two slices for 100 periods from 0 V and from
        VDD on the S0 nodes
-     - Drift 0.003 mV at tt and 0.005 mV at ss_cold. The gate common
-       mode settles at 1.17 to 1.21 V, 113 to 128 mV under the planned
-       1.30 V, so the level goal is missed and listed as open
+     - Drift 0.003 mV at tt, 0.005 mV at ss_cold and 7.1 mV at
+       ff_hot. The gate common mode settles 113 to 169 mV under the
+       planned 1.30 V, so the level goal is missed and listed as open
        (startup bench, schematic).
    * - 2
      - The follower gate kept charge that depended on the previous residue, so
@@ -52,8 +56,9 @@ from the schematic, the model or an extracted layout.
      - SG ties the follower gate to its source while the stage samples.
      - residue bench, memory_pct (same input after +FS and -FS), and the
        whole-converter run at 31/64 of fs
-     - 0.012% at tt, 0.0015% at ss_cold, 0.0004% at ff_hot (residue
-       bench, schematic).
+     - 0.0027% at tt, 0.0041% at ss_cold, 0.0053% at ff_hot (residue
+       bench, schematic). The converter gives 47.4 dB at tt with the
+       sine at 31/64 of fs.
    * - 3
      - At ss_cold both devices of a transmission gate were off from 0.8 to
        1.05 V, where REFN and the stack node lay.
@@ -66,7 +71,7 @@ from the schematic, the model or an extracted layout.
        S1, reset, SG and S0 keep 0.15 V only up to 0.84 V at ss_cold,
        which covers the 0.30 to 0.83 V that the stage passes but not the
        planned 1.0 V, so the item is listed as open. Residue at ss_cold
-       gives a gain of 1.900 and 0.053% linearity (switches and residue
+       gives a gain of 1.901 and 0.040% linearity (switches and residue
        benches, schematic).
    * - 4
      - Parasitics at the gate and the stack node hold sampled charge, so the
@@ -87,7 +92,7 @@ from the schematic, the model or an extracted layout.
        1 um, minimum switches on the gate and stack nodes.
      - residue bench at every corner, goal of 1.85, then the budget at the
        measured worst gain
-     - 1.883 to 1.900 over the three corners, goal met on the schematic.
+     - 1.884 to 1.901 over the three corners, goal met on the schematic.
        The extracted stage is not drawn yet (residue bench).
    * - 6
      - Seven flash comparators at the 60 mV row add 0.19 mV2 on average, twice
