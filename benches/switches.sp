@@ -52,7 +52,7 @@ XS3     ds3     vdd     ss3     0       sky130_fd_pr__nfet_01v8      w=4    l=0.
 VLSH    ssh     lsh     0.2
 ESH     lsh     0       x       0       0.5
 VDSH    dsh     ssh     1m
-XSH     dsh     vdd     ssh     0       sky130_fd_pr__nfet_01v8_lvt  w=20   l=0.5  ad=5.8   as=5.8   pd=40.58 ps=40.58
+XSH     dsh     vdd     ssh     0       sky130_fd_pr__nfet_01v8_lvt  w=10   l=0.35 ad=2.9   as=2.9   pd=20.58 ps=20.58
 
 .control
 set wr_singlescale

@@ -68,8 +68,8 @@ of the same configuration.
      - switches bench at the three corners and the fast, hot, 1.7 V crossing,
        residue bench at ss_cold with D = +1 and D = 0
      - S4, DAC legs, S3 and the S/H input switch keep at least 0.33 V.
-       S1, reset, SG and S0 keep 0.15 V only up to 0.84 V at ss_cold,
-       which covers the 0.30 to 0.83 V that the stage passes but not the
+       S1, reset, SG and S0 keep 0.15 V only up to 0.84 V at ss_cold
+       and 0.96 V at tt, which covers the 0.30 to 0.83 V that the stage passes but not the
        planned 1.0 V, so the item is listed as open. Residue at ss_cold
        gives a gain of 1.901 and 0.040% linearity (switches and residue
        benches, schematic).
@@ -121,7 +121,7 @@ of the same configuration.
      - Phased CI, 72 periods, only the D outputs and supply current saved,
        faults on short benches.
      - CPU time and step count of each whole-converter run in the datasheet
-     - 706 s and 29009 timepoints at tt, 734 s at ss_cold and 672 s at
+     - 774 s and 29009 timepoints at tt, 796 s at ss_cold and 743 s at
        ff_hot for the whole-converter transient on one thread (adc bench,
        schematic).
    * - 9

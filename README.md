@@ -49,8 +49,8 @@ The blocks and their ports are listed in the table below.
 
 ## 2. Results
 
-All figures below come from one run of `signoff run signoff/adc.toml`
-on the schematic (no block is drawn yet), with estimated wire loads and
+All figures below come from `signoff run signoff/adc.toml` in the CI run
+(`.ci/run`) on a clean clone, on the schematic (no block is drawn yet), with estimated wire loads and
 MIM bottom-plate parasitics. The model, the flow and the layout are not
 built yet, so their rows are open and listed in `signoff/pending`.
 
@@ -88,12 +88,12 @@ the correction logic running in Icarus through d_cosim.
 
 | Corner | Transient CPU time (s) | Timepoints |
 |---|---|---|
-| tt | 706 | 29009 |
-| ss_cold | 734 | 29034 |
-| ff_hot | 672 | 28114 |
+| tt | 774 | 29009 |
+| ss_cold | 796 | 29034 |
+| ff_hot | 743 | 28114 |
 
-The CPU times were measured while the other benches of the run shared the
-machine's eight cores.
+The CPU times come from the CI run on a clean clone, while the other
+benches of the run shared the machine's eight cores.
 
 ## 3. Use
 
