@@ -15,11 +15,12 @@ cause and the fix that is now in the circuit or the bench.
 
 The bias bench's power-up values settled 3.6 to 4.6 mV away from the
 operating point, and some transient steps failed with "timestep too small".
-The kit's p-well to deep n-well diode, placed on each replica follower's
-source to mark its well, carried a spurious current of microamps in the
-ngspice transient, set by its perimeter. The diode was removed from the
-bias schematic, and the well is marked in the layout instead. The power-up
-and operating-point values now agree within 0.05 uV.
+Both followed the kit's well diode, placed on each replica follower's
+source to mark its well. In a bench of the diode alone its transient
+current changed with its perimeter, by up to microamps. The diode was
+removed from the bias schematic, and the well will be marked in the
+layout instead. The power-up and operating-point values now agree within
+0.05 uV.
 
 2. Bit order of the co-simulation vectors
 =========================================
@@ -36,8 +37,8 @@ the smoke deck checks two decision patterns against the Python reference.
 The kit's p-well to deep n-well diode on each stage follower's source made
 ngspice take about 25 iterations a step, and the residue bench stopped with
 "timestep too small". A 5 fF capacitor from the follower source to VDD now
-stands for the junction in the schematic, and the well is marked in the
-layout. The first draft had also used the n+ to p-well diode, which is the
+stands for the junction in the schematic, and the well will be marked in
+the layout. The first draft had also used the n+ to p-well diode, which is the
 wrong junction.
 
 4. Follower gate common mode 0.17 V low
