@@ -121,8 +121,8 @@ of the same configuration.
      - Phased CI, 72 periods, only the D outputs and supply current saved,
        faults on short benches.
      - CPU time and step count of each whole-converter run in the datasheet
-     - 774 s and 29009 timepoints at tt, 796 s at ss_cold and 743 s at
-       ff_hot for the whole-converter transient on one thread (adc bench,
+     - 774 to 834 s and 29009 timepoints at tt, 796 to 824 s at ss_cold
+       and 743 to 781 s at ff_hot for the whole-converter transient on one thread (adc bench,
        schematic).
    * - 9
      - A late decision at ss_cold could leave the previous bit on the DAC, so

@@ -88,12 +88,13 @@ the correction logic running in Icarus through d_cosim.
 
 | Corner | Transient CPU time (s) | Timepoints |
 |---|---|---|
-| tt | 774 | 29009 |
-| ss_cold | 796 | 29034 |
-| ff_hot | 743 | 28114 |
+| tt | 774 to 834 | 29009 |
+| ss_cold | 796 to 824 | 29034 |
+| ff_hot | 743 to 781 | 28114 |
 
-The CPU times come from the CI run on a clean clone, while the other
-benches of the run shared the machine's eight cores.
+The CPU times come from two CI runs on clean clones, while the other
+benches of each run shared the machine's eight cores. The figures of the
+two runs were otherwise equal.
 
 ## 3. Use
 
