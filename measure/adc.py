@@ -6,14 +6,13 @@ import os
 import re
 import resource
 import subprocess
-import sys
 
 import numpy as np
 
 from measure.data import MeasureError, emit, main_guard, read_columns, run_folder
 from measure.residue import fit_residue
 from measure.spectrum import analyse
-from measure.weights import hex_words, quantise, weights
+from measure.weights import STAGES, hex_words, quantise, weights
 
 ROOT = os.getcwd()
 PERIOD = 50e-9
@@ -133,7 +132,7 @@ wrdata blocks.txt {" ".join(f"v({name})" for name in BLOCK_NODES)}
 """
 
 
-def block_figures(folder):
+def block_figures(folder, vdd):
     simulate(folder, "blocks", block_deck())
     table = read_columns(os.path.join(folder, "blocks.txt"), len(BLOCK_NODES) + 1)
     time, trace = table[0], dict(zip(BLOCK_NODES, table[1:]))
@@ -151,7 +150,6 @@ def block_figures(folder):
     inputs = at("inp", sampled) - at("inn", sampled)
     held = at("s0p", held_at) - at("s0n", held_at)
     residues = at("s1p", amplified_at) - at("s1n", amplified_at)
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     decisions = (at("dh", amplified_at) > vdd / 2).astype(int) \
         + (at("dl", amplified_at) > vdd / 2).astype(int) - 1
 
@@ -167,7 +165,7 @@ def block_figures(folder):
 #  Whole converter
 # --------------------------------------------------------------------------
 
-def converter_deck(folder):
+def converter_deck():
     frequency = SIGNAL_BIN / POINTS / PERIOD
     amplitude = FULL_SCALE * 10 ** (LEVEL_DBFS / 20) / 4
     stop = (SETTLE_PERIODS + POINTS) * PERIOD
@@ -235,10 +233,10 @@ def main():
     folder = run_folder()
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
 
-    sample_gain, fitted, flash_step = block_figures(folder)
-    stage_gains = [fitted["gain"]] * 6
-    stage_steps = [fitted["step"]] * 6
-    stage_offsets = [fitted["offset"]] * 6
+    sample_gain, fitted, flash_step = block_figures(folder, vdd)
+    stage_gains = [fitted["gain"]] * STAGES
+    stage_steps = [fitted["step"]] * STAGES
+    stage_offsets = [fitted["offset"]] * STAGES
     words = quantise(weights(sample_gain, stage_gains, stage_steps, flash_step, stage_offsets))
     with open(os.path.join(folder, "weights.hex"), "w") as handle:
         handle.write("\n".join(hex_words(words)) + "\n")
@@ -251,7 +249,7 @@ def main():
         raise MeasureError(f"iverilog failed: {compiled.stderr.strip()}")
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    output = simulate(folder, "converter", converter_deck(folder))
+    output = simulate(folder, "converter", converter_deck())
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
     figures = analyse(read_codes(folder) - 128, SIGNAL_BIN)

@@ -36,6 +36,28 @@ def read_columns(path, columns):
     return table.T
 
 
+def read_rows(path, width):
+    """Rows of exactly width numbers from a plain text table."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != width:
+                raise MeasureError(f"{path}:{number}: expected {width} fields, found {len(fields)}")
+            try:
+                values = [float(field) for field in fields]
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number in '{line.strip()}'") from None
+            if not np.all(np.isfinite(values)):
+                raise MeasureError(f"{path}:{number}: a value is not finite")
+            rows.append(values)
+    return rows
+
+
 def emit(name, value, digits=6):
     """One figure in the form signoff reads."""
     if not np.isfinite(value):

@@ -6,7 +6,7 @@ import os
 
 import numpy as np
 
-from measure.data import MeasureError, emit, main_guard, read_columns, run_folder
+from measure.data import MeasureError, emit, main_guard, read_columns, read_rows, run_folder
 
 # Plausible differences at the comparator, in V. A failed measure leaves
 # the deck's -10 V marker, which falls outside them.
@@ -16,23 +16,7 @@ REFERENCE_RANGE = (0.05, 0.25)
 
 def read_search(path):
     """Rows of x, input difference, reference difference and q - qb."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: no such file")
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != 4:
-                raise MeasureError(f"{path}:{number}: expected 4 fields, found {len(fields)}")
-            try:
-                values = [float(field) for field in fields]
-            except ValueError:
-                raise MeasureError(f"{path}:{number}: not a number in '{line.strip()}'") from None
-            if not np.all(np.isfinite(values)):
-                raise MeasureError(f"{path}:{number}: a value is not finite")
-            rows.append(values)
+    rows = read_rows(path, 4)
     if len(rows) < 3:
         raise MeasureError(f"{path}: {len(rows)} steps, expected the two ends and a bisection")
     return np.array(rows)

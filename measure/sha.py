@@ -6,7 +6,7 @@ import os
 
 import numpy as np
 
-from measure.data import MeasureError, emit, main_guard, run_folder
+from measure.data import MeasureError, emit, main_guard, read_rows, run_folder
 from measure.spectrum import analyse
 
 POINTS = 64
@@ -16,23 +16,7 @@ PERIOD = 50e-9
 
 def read_held(path):
     """Sampling instants, source and held differences, held common mode."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: no such file")
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != 4:
-                raise MeasureError(f"{path}:{number}: expected 4 fields, found {len(fields)}")
-            try:
-                values = [float(field) for field in fields]
-            except ValueError:
-                raise MeasureError(f"{path}:{number}: not a number in '{line.strip()}'") from None
-            if not np.all(np.isfinite(values)):
-                raise MeasureError(f"{path}:{number}: a value is not finite")
-            rows.append(values)
+    rows = read_rows(path, 4)
     if len(rows) != POINTS:
         raise MeasureError(f"{path}: {len(rows)} samples, expected {POINTS}")
     table = np.array(rows).T
