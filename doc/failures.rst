@@ -160,3 +160,28 @@ reltol of 1e-3 the S/H's floating nodes carry charge errors that grow with
 the signal. In a 24-period run at a reltol of 3e-4 the cubic term fell to
 0.007 V/V3 and the error left after a straight-line fit to 0.15 mV rms,
 at 1.7 times the CPU time. The converter deck now runs at 3e-4.
+
+18. Whole-converter transient far over its time budget
+======================================================
+
+The first whole-converter deck needed about 0.66 s of CPU a timepoint and
+would have run for hours. Its print step of 50 ps also set the largest
+step, XSPICE devices cut trtol from 7 to 1, and the default sparse solver
+was used. The deck now sets a 1 ns largest step, xtrtol of 7 and KLU, and
+the transient takes 743 to 834 CPU seconds a corner.
+
+19. Measures on voltage differences in the converter's block run
+================================================================
+
+The block run first measured v(inp,inn) and similar differences with meas,
+which ngspice does not accept there, so every measure failed and the bench
+stopped. The deck now writes the node voltages with wrdata, and the bench
+interpolates them in Python.
+
+20. Comparison in an ngspice control line read as a redirect
+============================================================
+
+In a draft of the comparator bench, let window = (time > 53.9n) sent the
+output to a file named 53.9n), so every measure failed and the ends of
+the offset search were never checked. The bench now uses meas on whole
+signals and the gt, lt and ne operators.
