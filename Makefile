@@ -8,10 +8,11 @@ CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH    ?= residue
 CORNER   ?= tt
+JOBS     ?= $(shell nproc)
 
-.PHONY: all tables budget logic adc sim test check clean
+.PHONY: all tables budget logic adc sim crossings test check clean
 
-all: tables logic
+all: tables logic stage-gds
 
 # --------------------------------------------------------------------------
 #  Build
@@ -30,6 +31,22 @@ build/logic/adc_cosim: rtl/adc_correct.sv rtl/adc_cosim.sv
 	iverilog -g2012 -o $@ rtl/adc_cosim.sv rtl/adc_correct.sv
 
 # --------------------------------------------------------------------------
+#  Layout
+# --------------------------------------------------------------------------
+# The stage's GDS is built and never committed. Its picture needs a Python
+# with KLayout's module.
+
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+.PHONY: layout stage-gds
+
+layout: stage-gds
+	$(KLAYOUT_PYTHON) layout/plot.py --gds build/gds/stage.gds --out doc/stage_layout.png
+
+stage-gds:
+	$(PYTHON) layout/stage.py --out build/gds/stage.gds
+
+# --------------------------------------------------------------------------
 #  Benches
 # --------------------------------------------------------------------------
 
@@ -38,6 +55,13 @@ adc: all
 
 sim: all
 	$(SIGNOFF) sim signoff/adc.toml $(BENCH) --corner $(CORNER)
+
+# A crossing that misses a row still writes the table, so the run's
+# exit status is passed on after it.
+crossings: all
+	$(SIGNOFF) run design/crossings.toml --out build/crossings -j $(JOBS); status=$$?; \
+	$(PYTHON) design/crossings.py --spec build/crossings/spec --out doc/crossings.rst \
+	    --run "make crossings on $$(git rev-parse --short HEAD)" && exit $$status
 
 # --------------------------------------------------------------------------
 #  Tests and sign-off

@@ -1,39 +1,104 @@
-bias levels, supply current and start-up from zero
+bias levels, start-up from zero and the sink kick on VBN
 * ==========================================================================
-*  bias.sp   bias levels, supply current and start-up from zero
+*  bias.sp   bias levels, start-up and the sink kick on VBN
 * ==========================================================================
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../ip/bias.spice
 .include ../ip/ladder.spice
+.include ../ip/clockgen.spice
 
 .param vdd = 1.8
 .csparam supply = {vdd}
 .options num_threads=1
 
+* ---- run selection
+* rise = 1 ramps every source from zero in 1 us (power-up run), and
+* clocked = 1 runs the clock (kick run). Otherwise CLK stays low, so P2
+* is high and the sinks of slices 2, 4, 6 and of the S/H conduct.
+.param rise = 0
+.param clocked = 0
+
 * ---- supplies and references
-* Every source holds its value at the operating point and ramps from
-* zero in 1 us in the transient, a power-up.
-VDD     vdd     0       dc {vdd} pwl(0 0 1u {vdd})
-VREFP   refp    0       dc 1.55 pwl(0 0 1u 1.55)
-VREFN   refn    0       dc 1.05 pwl(0 0 1u 1.05)
-IBIAS   0       ibias   dc 20u pwl(0 0 1u 20u)
+* The bias has a supply of its own, so its current is read apart from the
+* loads and the clock generator.
+VDD     vdd     0       dc {vdd}  pwl(0 {vdd*(1-rise)}  1u {vdd})
+VDDL    vddl    0       dc {vdd}  pwl(0 {vdd*(1-rise)}  1u {vdd})
+VREFP   refp    0       dc 1.67   pwl(0 {1.67*(1-rise)} 1u 1.67)
+VREFN   refn    0       dc 1.17   pwl(0 {1.17*(1-rise)} 1u 1.17)
+IBIAS   0       ibias   dc 20u    pwl(0 {20u*(1-rise)}  1u 20u)
 
 XDUT    ibias refp refn vbn top bot vdd 0 bias
-
-* ---- loads of the converter (estimates)
-* VBN   42 sink gates of 4 um x 1 um at about 33 fF, 60 fF wire
-* taps  the flash ladder, as in the converter
-CVBN    vbn     0       1.45p
 XLAD    top bot t1 t2 t3 t4 t5 t6 t7 0 ladder
 
+* ---- clock
+VCLK    clks    0       pulse(0 {vdd*clocked} 10n 0.1n 0.1n 24.9n 50n)
+RCLK    clks    clk     100
+XCG     clk p1 p1b p1e p1r p2 p2b p2e p2r ck1 ck2 vddl 0 clockgen
+* counted line loads of the converter, less the S3 gates below
+CP1     p1      0       150f
+CP2     p2      0       110f
+CP1B    p1b     0       70f
+CP2B    p2b     0       84f
+CP1E    p1e     0       66f
+CP2E    p2e     0       65f
+CP1R    p1r     0       206f
+CP2R    p2r     0       183f
+CCK1    ck1     0       85f
+CCK2    ck2     0       124f
+
+* ---- sink loads of the converter
+* Each of the 14 followers (12 in the stages, 2 in the S/H) with its sink
+* of four mirror units and S3, as in the stage. The follower gate sits at
+* the stage gate common mode and its output at the stage output common
+* mode. In sampling the output is held near 0.52 V by the previous stage
+* (through SG and S1), which 20 kohm to a 0.52 V source stands for. S3 of
+* slices 1, 3, 5 closes in P1, that of slices 2, 4, 6 and the S/H in P2.
+VGATE   gate    0       dc 1.33   pwl(0 {1.33*(1-rise)} 1u 1.33)
+VHOLD   hold    0       dc 0.52   pwl(0 {0.52*(1-rise)} 1u 0.52)
+
+.subckt sinkload PA VBN GATE HOLD VDD VSS
+XF      VDD   GATE  OUT   OUT   sky130_fd_pr__nfet_01v8  w=8  l=0.5  ad=2.32 as=2.32 pd=16.58 ps=16.58
+XK1     OUT   VBN   KS    VSS   sky130_fd_pr__nfet_01v8  w=4  l=1    ad=1.16 as=1.16 pd=8.58  ps=8.58
+XK2     OUT   VBN   KS    VSS   sky130_fd_pr__nfet_01v8  w=4  l=1    ad=1.16 as=1.16 pd=8.58  ps=8.58
+XK3     OUT   VBN   KS    VSS   sky130_fd_pr__nfet_01v8  w=4  l=1    ad=1.16 as=1.16 pd=8.58  ps=8.58
+XK4     OUT   VBN   KS    VSS   sky130_fd_pr__nfet_01v8  w=4  l=1    ad=1.16 as=1.16 pd=8.58  ps=8.58
+XS3     KS    PA    VSS   VSS   sky130_fd_pr__nfet_01v8  w=5  l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+RH      OUT   HOLD  20k
+* next stage and well
+COUT    OUT   VSS   650f
+CDNW    OUT   VDD   5f
+.ends sinkload
+
+XL1     p1 vbn gate hold vddl 0 sinkload
+XL2     p1 vbn gate hold vddl 0 sinkload
+XL3     p1 vbn gate hold vddl 0 sinkload
+XL4     p1 vbn gate hold vddl 0 sinkload
+XL5     p1 vbn gate hold vddl 0 sinkload
+XL6     p1 vbn gate hold vddl 0 sinkload
+XL7     p2 vbn gate hold vddl 0 sinkload
+XL8     p2 vbn gate hold vddl 0 sinkload
+XL9     p2 vbn gate hold vddl 0 sinkload
+XL10    p2 vbn gate hold vddl 0 sinkload
+XL11    p2 vbn gate hold vddl 0 sinkload
+XL12    p2 vbn gate hold vddl 0 sinkload
+XL13    p2 vbn gate hold vddl 0 sinkload
+XL14    p2 vbn gate hold vddl 0 sinkload
+
+* VBN wire along the pipeline (the converter's estimate)
+CVBN    vbn     0       60f
+
 * ---- measures
-* The operating point gives the levels and the supply current. The power
-* counts IBIAS as drawn from VDD, as the power row does. The transient
-* starts with every node at zero and is read after 10 us.
+* The operating point gives the levels and the bias's own supply current.
+* The power counts IBIAS as drawn from VDD, as the power row does. The
+* power-up transient starts with every node at zero and is read after
+* 10 us. The kick run reads VBN around the phase edges of periods 3 and 4.
+* The kick is the largest departure within 15 ns of an edge from VBN just
+* before it, and the recovery is the last time after the edge that VBN is
+* more than 1 mV from its value 24 ns after the edge.
 
 .control
-save v(vbn) v(top) v(bot) i(vdd)
+save v(vbn) v(top) v(bot) v(t3) v(t5) i(vdd) v(p1) v(p2)
 op
 let vbn_op  = v(vbn)
 let top_op  = v(top)
@@ -46,9 +111,22 @@ end
 let refp_ls  = top_op
 let refn_ls  = bot_op
 let span_mv  = (top_op - bot_op)*1e3
+let ladder_cm = (top_op + bot_op)/2
+let quarter_mv = (v(t5) - v(t3))*1e3
 let idd_ua   = idd*1e6
 let power_uw = supply*(idd + 20u)*1e6
+set vbn_value = "$&vbn_op"
+set refp_value = "$&refp_ls"
+set refn_value = "$&refn_ls"
+set span_value = "$&span_mv"
+set cm_value = "$&ladder_cm"
+set quarter_value = "$&quarter_mv"
+set idd_value = "$&idd_ua"
+set power_value = "$&power_uw"
 
+* ---- power-up
+alterparam rise = 1
+reset
 tran 10n 10u 0 10n uic
 let vbn_up = -1
 let top_up = -1
@@ -60,31 +138,85 @@ if vbn_up < 0 or top_up < 0 or bot_up < 0
   echo "error: a start-up measure failed"
   quit 1
 end
-let vbn_op  = op1.vbn_op
-let refp_ls = op1.refp_ls
-let refn_ls = op1.refn_ls
-let span_mv  = op1.span_mv
-let idd_ua   = op1.idd_ua
-let power_uw = op1.power_uw
-let startup_error_uv = abs(vbn_up - vbn_op)
-if abs(top_up - refp_ls) > startup_error_uv
-  let startup_error_uv = abs(top_up - refp_ls)
+let startup_error_uv = abs(vbn_up - op1.vbn_op)
+if abs(top_up - op1.refp_ls) > startup_error_uv
+  let startup_error_uv = abs(top_up - op1.refp_ls)
 end
-if abs(bot_up - refn_ls) > startup_error_uv
-  let startup_error_uv = abs(bot_up - refn_ls)
+if abs(bot_up - op1.refn_ls) > startup_error_uv
+  let startup_error_uv = abs(bot_up - op1.refn_ls)
 end
 let startup_error_uv = startup_error_uv*1e6
+set startup_vbn = "$&vbn_up"
+set startup_refp = "$&top_up"
+set startup_refn = "$&bot_up"
+set startup_error = "$&startup_error_uv"
 
-echo "vbn = $&vbn_op"
-echo "refp_ls = $&refp_ls"
-echo "refn_ls = $&refn_ls"
-echo "ls_span_mv = $&span_mv"
-echo "idd_ua = $&idd_ua"
-echo "power_uw = $&power_uw"
-echo "startup_vbn = $&vbn_up"
-echo "startup_refp_ls = $&top_up"
-echo "startup_refn_ls = $&bot_up"
-echo "startup_error_uv = $&startup_error_uv"
+* ---- sink kick
+alterparam rise = 0
+alterparam clocked = 1
+reset
+tran 20p 260n 0 100p
+let kick = 0
+let recovery = 0
+let bad = 0
+foreach edge 160n 185n 210n 235n
+  let from_edge = $edge - 2n
+  let to_edge = $edge - 0.2n
+  let window = $edge + 15n
+  let settled_at = $edge + 24n
+  let before = -1
+  let settled = -1
+  let high = -1
+  let low = -1
+  meas tran before avg v(vbn) from=$&from_edge to=$&to_edge > /dev/null
+  meas tran settled find v(vbn) at=$&settled_at > /dev/null
+  meas tran high max v(vbn) from=$edge to=$&window > /dev/null
+  meas tran low min v(vbn) from=$edge to=$&window > /dev/null
+  if (before < 0) | (settled < 0) | (high < 0) | (low < 0)
+    let bad = 1
+  end
+  if high - before > kick
+    let kick = high - before
+  end
+  if before - low > kick
+    let kick = before - low
+  end
+  let deviation = abs(v(vbn) - settled)
+  let last = -1
+  meas tran last when deviation=1m cross=last from=$edge to=$&settled_at > /dev/null
+  if last > 0
+    if last - $edge > recovery
+      let recovery = last - $edge
+    end
+  else
+    let peak = -1
+    meas tran peak max deviation from=$edge to=$&settled_at > /dev/null
+    if (peak < 0) | (peak > 1m)
+      let bad = 1
+    end
+  end
+end
+if bad > 0
+  echo "error: a kick measure failed"
+  quit 1
+end
+let kick_mv = kick*1e3
+let recovery_ns = recovery*1e9
+
+echo "vbn = $vbn_value"
+echo "refp_ls = $refp_value"
+echo "refn_ls = $refn_value"
+echo "ls_span_mv = $span_value"
+echo "ladder_cm = $cm_value"
+echo "t5_minus_t3_mv = $quarter_value"
+echo "idd_ua = $idd_value"
+echo "power_uw = $power_value"
+echo "startup_vbn = $startup_vbn"
+echo "startup_refp_ls = $startup_refp"
+echo "startup_refn_ls = $startup_refn"
+echo "startup_error_uv = $startup_error"
+echo "vbn_kick_mv = $&kick_mv"
+echo "vbn_recovery_ns = $&recovery_ns"
 quit 0
 .endc
 .end

@@ -14,8 +14,8 @@ comparator offset and decision time, one mismatch sample
 
 * ---- supplies and references
 VDD     vdd     0       {vdd}
-VREFP   refp    0       1.55
-VREFN   refn    0       1.05
+VREFP   refp    0       1.67
+VREFN   refn    0       1.17
 IBIAS   vdd     ibias   20u
 
 XB      ibias   refp    refn    vbn     top     bot     vdd     0       bias
@@ -141,7 +141,7 @@ while step lt steps
   let step = step + 1
 end
 
-* ---- decision time
+* ---- decision time and kick
 * 0.2 mV past the trip point either way, the slowest case of the stages
 let gain = (vin_high - vin_low)/span
 let x = (low + high)/2 + 0.2m/gain
@@ -149,6 +149,33 @@ alter vgp dc = 1.3 + x/2
 alter vgn dc = 1.3 - x/2
 tran 10p 4n
 wrdata decide_high.txt v(ck2) v(q) v(qb)
+* kick, the largest move of an input and of tap T5 after CLK rises
+let before = -10
+let top = -10
+let bottom = -10
+meas tran before avg v(inp) from=0 to=0.2n > /dev/null
+meas tran top max v(inp) from=0.2n to=4n > /dev/null
+meas tran bottom min v(inp) from=0.2n to=4n > /dev/null
+let tap_before = -10
+let tap_top = -10
+let tap_bottom = -10
+meas tran tap_before avg v(t5) from=0 to=0.2n > /dev/null
+meas tran tap_top max v(t5) from=0.2n to=4n > /dev/null
+meas tran tap_bottom min v(t5) from=0.2n to=4n > /dev/null
+if (before lt -1) | (top lt -1) | (bottom lt -1) | (tap_before lt -1) | (tap_top lt -1) | (tap_bottom lt -1)
+  echo "error: a kick measure failed"
+  quit 1
+end
+let kick = 1000 * (top - before)
+if before - bottom gt top - before
+  let kick = 1000 * (before - bottom)
+end
+let tap_kick = 1000 * (tap_top - tap_before)
+if tap_before - tap_bottom gt tap_top - tap_before
+  let tap_kick = 1000 * (tap_before - tap_bottom)
+end
+echo "kick_mv = $&kick"
+echo "tap_kick_mv = $&tap_kick"
 destroy all
 let x = (low + high)/2 - 0.2m/gain
 alter vgp dc = 1.3 + x/2

@@ -1,10 +1,12 @@
-flash thermometer code over a slow staircase
+flash decisions and common modes behind slices 5 and 6
 * ==========================================================================
-*  flash.sp   flash thermometer code and tap thresholds on a staircase
+*  flash.sp   flash decisions, thresholds and common modes
 * ==========================================================================
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../ip/flash.spice
+.include ../ip/slice.spice
+.include ../ip/stage.spice
 .include ../ip/ladder.spice
 .include ../ip/comparator.spice
 .include ../ip/bias.spice
@@ -16,42 +18,48 @@ flash thermometer code over a slow staircase
 
 * ---- supplies and references
 VDD     vdd     0       {vdd}
-VREFP   refp    0       1.55
-VREFN   refn    0       1.05
+VREFP   refp    0       1.67
+VREFN   refn    0       1.17
 IBIAS   vdd     ibias   20u
 
 XB      ibias   refp    refn    vbn     top     bot     vdd     0       bias
 
-* ---- last stage output equivalent
-* The followers of stage 6 at 60 uA, their gates stepped through 50 ohm.
-* The gate difference climbs from -469 mV to +469 mV in 16 steps of
-* 62.5 mV, one a period, each step at the start of CK2's reset.
-VGP  sgp  0  pwl(
-+ 0 1.3  35n 1.3  36n 1.06563  85n 1.06563  86n 1.09688  135n 1.09688
-+ 136n 1.12813  185n 1.12813  186n 1.15938  235n 1.15938  236n 1.19063  285n 1.19063
-+ 286n 1.22188  335n 1.22188  336n 1.25313  385n 1.25313  386n 1.28438  435n 1.28438
-+ 436n 1.31563  485n 1.31563  486n 1.34688  535n 1.34688  536n 1.37813  585n 1.37813
-+ 586n 1.40938  635n 1.40938  636n 1.44063  685n 1.44063  686n 1.47188  735n 1.47188
-+ 736n 1.50313  785n 1.50313  786n 1.53438
+* ---- stages 5 and 6
+* Slices 5 and 6 as in the converter drive the flash. Slice 6's followers
+* set the flash's input common mode, and slice 5's followers drive slice 6
+* as they do in the converter, so the charge that slice 6 takes at the
+* start of sampling moves its input as it does there. Both slices'
+* comparators kick T3 and T5. Slice 5 samples a staircase from 50 ohm a
+* side at 0.52 V common mode. Each level starts 2 ns into P1 and is
+* decided by the flash at the end of the next P2. The levels aim at flash
+* inputs from -469 mV to +469 mV in 16 steps of 62.5 mV, through a gain of
+* 1.89 and a DAC step of 0.48 V in each slice, which takes slice 5 up to
+* 4% past full scale.
+VS5P    s5p     0       pwl(
++ 0n 0.26020  62n 0.26020  63n 0.26895  112n 0.26895  113n 0.27770  162n 0.27770
++ 163n 0.28645  212n 0.28645  213n 0.29520  262n 0.29520  263n 0.49815  312n 0.49815
++ 313n 0.50690  362n 0.50690  363n 0.51565  412n 0.51565  413n 0.52435  462n 0.52435
++ 463n 0.53310  512n 0.53310  513n 0.54185  562n 0.54185  563n 0.74480  612n 0.74480
++ 613n 0.75355  662n 0.75355  663n 0.76230  712n 0.76230  713n 0.77105  762n 0.77105
++ 763n 0.77980
 + )
-VGN  sgn  0  pwl(
-+ 0 1.3  35n 1.3  36n 1.53438  85n 1.53438  86n 1.50313  135n 1.50313
-+ 136n 1.47188  185n 1.47188  186n 1.44063  235n 1.44063  236n 1.40938  285n 1.40938
-+ 286n 1.37813  335n 1.37813  336n 1.34688  385n 1.34688  386n 1.31563  435n 1.31563
-+ 436n 1.28438  485n 1.28438  486n 1.25313  535n 1.25313  536n 1.22188  585n 1.22188
-+ 586n 1.19063  635n 1.19063  636n 1.15938  685n 1.15938  686n 1.12813  735n 1.12813
-+ 736n 1.09688  785n 1.09688  786n 1.06563
+VS5N    s5n     0       pwl(
++ 0n 0.77980  62n 0.77980  63n 0.77105  112n 0.77105  113n 0.76230  162n 0.76230
++ 163n 0.75355  212n 0.75355  213n 0.74480  262n 0.74480  263n 0.54185  312n 0.54185
++ 313n 0.53310  362n 0.53310  363n 0.52435  412n 0.52435  413n 0.51565  462n 0.51565
++ 463n 0.50690  512n 0.50690  513n 0.49815  562n 0.49815  563n 0.29520  612n 0.29520
++ 613n 0.28645  662n 0.28645  663n 0.27770  712n 0.27770  713n 0.26895  762n 0.26895
++ 763n 0.26020
 + )
-RGP     sgp     gp      50
-RGN     sgn     gn      50
-XOP     vdd     gp      inp     inp     sky130_fd_pr__nfet_01v8  w=6  l=0.5  ad=1.74  as=1.74  pd=12.58  ps=12.58
-XON     vdd     gn      inn     inn     sky130_fd_pr__nfet_01v8  w=6  l=0.5  ad=1.74  as=1.74  pd=12.58  ps=12.58
-XSOP1   inp     vbn     0       0       sky130_fd_pr__nfet_01v8  w=4  l=1    ad=1.16  as=1.16  pd=8.58   ps=8.58
-XSOP2   inp     vbn     0       0       sky130_fd_pr__nfet_01v8  w=4  l=1    ad=1.16  as=1.16  pd=8.58   ps=8.58
-XSOP3   inp     vbn     0       0       sky130_fd_pr__nfet_01v8  w=4  l=1    ad=1.16  as=1.16  pd=8.58   ps=8.58
-XSON1   inn     vbn     0       0       sky130_fd_pr__nfet_01v8  w=4  l=1    ad=1.16  as=1.16  pd=8.58   ps=8.58
-XSON2   inn     vbn     0       0       sky130_fd_pr__nfet_01v8  w=4  l=1    ad=1.16  as=1.16  pd=8.58   ps=8.58
-XSON3   inn     vbn     0       0       sky130_fd_pr__nfet_01v8  w=4  l=1    ad=1.16  as=1.16  pd=8.58   ps=8.58
+RS5P    s5p     vip5    50
+RS5N    s5n     vin5    50
+XS5     vip5 vin5 vip6 vin6 p2 p2b p2e p2r p1 p1b ck2 t3 t5 vbn refp refn d5h d5l vdd 0 slice
+XS6     vip6 vin6 inp inn p1 p1b p1e p1r p2 p2b ck1 t3 t5 vbn refp refn d6h d6l vdd 0 slice
+* decision wires to the logic (estimate)
+CD5H    d5h     0       10f
+CD5L    d5l     0       10f
+CD6H    d6h     0       10f
+CD6L    d6l     0       10f
 
 * ---- clock
 * CLK rises at 10 ns + k 50 ns, so CK2 falls and the flash decides there.
@@ -59,29 +67,27 @@ VCLK    sclk    0       pulse(0 {vdd} 10n 100p 100p 24.9n 50n)
 RCLK    sclk    clk     100
 XCG     clk p1 p1b p1e p1r p2 p2b p2e p2r ck1 ck2 vdd 0 clockgen
 
-* clock loads of the converter, as in the clock generator bench
-CP1     p1      0       1.5p
-CP2     p2      0       1.5p
-CP1B    p1b     0       0.5p
-CP2B    p2b     0       0.5p
-CP1E    p1e     0       0.3p
-CP2E    p2e     0       0.3p
-CP1R    p1r     0       0.2p
-CP2R    p2r     0       0.2p
-CCK1    ck1     0       0.2p
-CCK2    ck2     0       0.2p
+* clock loads of the converter as counted in the clock generator bench,
+* less those of slices 5 and 6 and the flash, which are simulated
+CP1     p1      0       150f
+CP2     p2      0       125f
+CP1B    p1b     0       65f
+CP2B    p2b     0       78f
+CP1E    p1e     0       64f
+CP2E    p2e     0       63f
+CP1R    p1r     0       145f
+CP2R    p2r     0       125f
+CCK1    ck1     0       70f
+CCK2    ck2     0       50f
 
 * ---- flash
 XF      inp inn top bot ck2 t3 t5 f0 f1 f2 f3 f4 f5 f6 vdd 0 flash
 
 * ---- loads
-* The comparators of one even slice kick T3 and T5 on CK1 as in the
-* converter. The gates of the other ten stage comparators and the tap
+* The gates of the other eight stage comparators on T3 and T5 and the tap
 * wiring to them are lumped.
-XSH     inp     inn     t5      t3      ck1     sq      sqb     sd      vdd     0       comparator
-XSL     inp     inn     t3      t5      ck1     slq     slqb    sld     vdd     0       comparator
-CT3     t3      0       0.4p
-CT5     t5      0       0.4p
+CT3     t3      0       0.32p
+CT5     t5      0       0.32p
 * wires to the logic's bridge (estimate)
 CF0     f0      0       10f
 CF1     f1      0       10f
@@ -92,31 +98,56 @@ CF5     f5      0       10f
 CF6     f6      0       10f
 
 * ---- measures
-* Step n is decided at the CK2 fall near 60 ns + n 50 ns and read from D
+* Step n is decided at the CK2 fall near 110 ns + n 50 ns and read from D
 * 40 ns later. A decision is judged when its input lies more than 20 mV
-* from its threshold (the staircase keeps about 58 mV). The thresholds
-* are the tap differences T(k) - T(8-k) at the decisions.
+* from its threshold. The thresholds are the tap differences T(k) - T(8-k)
+* at the decisions. The common modes are the ladder's middle tap and the
+* mean of the two flash inputs, averaged over the same instants, and the
+* spread is the largest input common mode less the smallest.
 .control
 save v(ck2) v(inp) v(inn) v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) v(f6)
 + v(xf.t1) v(xf.t2) v(t3) v(xf.t4) v(t5) v(xf.t6) v(xf.t7)
-tran 0.1n 852n
++ v(xs6.xst.xhp.g) v(xs6.xst.xhn.g)
+tran 0.1n 902n
 
 let half = supply/2
 let vd = v(inp) - v(inn)
+let input_cm = (v(inp) + v(inn))/2
+let gate_cm = (v(xs6.xst.xhp.g) + v(xs6.xst.xhn.g))/2
 let errors = 0
 let judged = 0
 let bad = 0
 let threshold = vector(7)*0
+let ladder_sum = 0
+let input_sum = 0
+let input_high = 0
+let input_low = 10
+let gate_sum = 0
 let count = 0
 let n = 0
 while n lt 16
-  let td = 59.5n + n*50n
-  let tr = 100n + n*50n
+  let td = 109.5n + n*50n
+  let tr = 150n + n*50n
   let vi = -10
+  let vc = -10
+  let vm = -10
+  let vg = -10
   meas tran vi find vd at=$&td > /dev/null
-  if abs(vi) gt 1
+  meas tran vc find input_cm at=$&td > /dev/null
+  meas tran vm find v(xf.t4) at=$&td > /dev/null
+  meas tran vg find gate_cm at=$&td > /dev/null
+  if (abs(vi) gt 1) | (vc lt 0) | (vm lt 0) | (vg lt 0)
     let bad = 1
   end
+  let input_sum = input_sum + vc
+  if vc gt input_high
+    let input_high = vc
+  end
+  if vc lt input_low
+    let input_low = vc
+  end
+  let ladder_sum = ladder_sum + vm
+  let gate_sum = gate_sum + vg
   let k = 1
   while k lt 8
     let kr = 8 - k
@@ -171,6 +202,13 @@ if judged lt 100
   quit 1
 end
 let threshold_mv = 1e3*threshold/count
+let ladder_cm = ladder_sum/count
+let stage_cm = input_sum/count
+let stage_gate_cm = gate_sum/count
+let cm_difference_mv = 1e3*(ladder_cm - stage_cm)
+let cm_error_mv = abs(cm_difference_mv)
+let stage_cm_spread_mv = 1e3*(input_high - input_low)
+let t5_minus_t3_mv = threshold_mv[4]
 echo "thermometer_errors = $&errors"
 echo "judged_decisions = $&judged"
 let k = 1
@@ -179,6 +217,13 @@ while k lt 8
   echo "threshold{$&k}_mv = $&value"
   let k = k + 1
 end
+echo "t5_minus_t3_mv = $&t5_minus_t3_mv"
+echo "ladder_cm = $&ladder_cm"
+echo "stage_cm = $&stage_cm"
+echo "stage_gate_cm = $&stage_gate_cm"
+echo "cm_difference_mv = $&cm_difference_mv"
+echo "cm_error_mv = $&cm_error_mv"
+echo "stage_cm_spread_mv = $&stage_cm_spread_mv"
 quit 0
 .endc
 

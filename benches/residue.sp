@@ -12,8 +12,8 @@ residue stage transfer over a held input staircase
 
 * ---- supplies, references and bias
 VDD     vdd     0       {vdd}
-VREFP   refp    0       1.55
-VREFN   refn    0       1.05
+VREFP   refp    0       1.67
+VREFN   refn    0       1.17
 IBIAS   vdd     ibias   20u
 XB      ibias   refp    refn    vbn     refp_ls refn_ls vdd     0       bias
 XL      refp_ls refn_ls t1 t2 t3 t4 t5 t6 t7 0 ladder
@@ -26,10 +26,10 @@ RCLK    clks    clk     100
 XCG     clk p1 p1b p1e p1r p2 p2b p2e p2r ck1 ck2 vdd 0 clockgen
 
 * ---- input staircase
-* One level a period, changed 2 ns into P1 while S1 is open. Two periods
-* at zero, 34 levels from -0.56 V to +0.56 V, then the memory pairs: 0.2 V
-* after +0.55 V and 0.2 V after -0.55 V. The common mode follows the
-* ladder's middle tap, which sits within 50 mV of a stage's output.
+* One level a period, changed 2 ns into P1 while the S/H tracks. Two
+* periods at zero, 34 levels from -0.56 V to +0.56 V, then the memory
+* pairs: 0.2 V after +0.55 V and 0.2 V after -0.55 V. The S/H holds each
+* level in P2 for the stage under test, as in the converter.
 VSTAIR  stair   0       pwl(
 + 12n 0  61n 0  62n 0  111n 0  112n -0.56  161n -0.56  162n -0.5261
 + 211n -0.5261  212n -0.4921  261n -0.4921  262n -0.4582  311n -0.4582
@@ -47,15 +47,20 @@ VSTAIR  stair   0       pwl(
 + 1711n 0.4921  1712n 0.5261  1761n 0.5261  1762n 0.56  1811n 0.56
 + 1812n 0.55  1861n 0.55  1862n 0.2  1911n 0.2  1912n -0.55  1961n -0.55
 + 1962n 0.2  2011n 0.2 )
-EMID    mid     0       t4      0       1
-ESP     sp      mid     stair   0       0.5
-ESN     sn      mid     stair   0       -0.5
-RSP     sp      vip     50
-RSN     sn      vin     50
+ESP     sp      cm      stair   0       0.5
+ESN     sn      cm      stair   0       -0.5
+VCM     cm      0       0.45
+RSP     sp      inp     50
+RSN     sn      inn     50
+XSHA    inp inn vip vin p1 p1b p1e p1r p2 p2b vbn refp refn vdd 0 sha
 
 * ---- stage under test and the next stage as its load
 XDUT    vip vin vop von p2 p2b p2e p2r p1 p1b ck2 t3 t5 vbn refp refn dh dl vdd 0 slice
 XNEXT   vop von nop non p1 p1b p1e p1r p2 p2b ck1 t3 t5 vbn refp refn ndh ndl vdd 0 slice
+
+* ---- defined start of the comparators' SR latches
+.ic v(xdut.xch.la)=0 v(xdut.xch.lb)={vdd} v(xdut.xcl.la)=0 v(xdut.xcl.lb)={vdd}
++   v(xnext.xch.la)=0 v(xnext.xch.lb)={vdd} v(xnext.xcl.la)=0 v(xnext.xcl.lb)={vdd}
 
 * ---- decision wires to the logic (estimate)
 CDH     dh      0       10f

@@ -16,8 +16,8 @@ sample-and-hold distortion with a full-scale sine near Nyquist
 
 * ---- supplies and references
 VDD     vdd     0       {vdd}
-VREFP   refp    0       1.55
-VREFN   refn    0       1.05
+VREFP   refp    0       1.67
+VREFN   refn    0       1.17
 IBIAS   vdd     ibias   20u
 
 XB      ibias   refp    refn    vbn     top     bot     vdd     0       bias

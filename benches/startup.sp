@@ -10,9 +10,9 @@ start-up of the follower gate common mode from two bottom-plate states
 
 * ---- supplies, references and bias
 VDD     vdd       0        {vdd}
-VREFP   refp_src  0        1.55
+VREFP   refp_src  0        1.67
 RREFP   refp_src  refp     5
-VREFN   refn_src  0        1.05
+VREFN   refn_src  0        1.17
 RREFN   refn_src  refn     5
 IBIAS   vdd       ibias    20u
 

@@ -206,3 +206,130 @@ gives them in the same form as the first review.
        compared with the silent transistor run.
      - model bench
      - not built, listed as open
+
+4. Review of the revision after the first cut
+=============================================
+
+The revision returned the followers to the specification's nfet_01v8 and
+raised REFP and REFN by the difference in Vgs. A further reading of it,
+by arithmetic only, found the three faults below. The table continues
+the numbering of the second review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 18 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - 15
+     - At twice full scale a stage's residue grows past the device range,
+       and stage 1's gate was computed to reach about 1.98 V at tt.
+     - serious
+     - Half-size dummies on the S/H's hold switches keep its floating
+       plates from rising on every hold. No bound inside the stages is
+       built, because the residue of every later stage grows as G to the
+       power k once its input passes S/(G - 1).
+     - overrange bench, S/H and two slices with the flash, twice full
+       scale of either sign, every corner
+     - @OVERRANGE@
+   * - 16
+     - The first cut's CI took about 30 minutes, with the tt
+       whole-converter transient on the critical path, before the
+       extracted stage, the layout and more faults were added.
+     - serious
+     - @CIFIX@
+     - wall time of the CI run and of its longest check, from the run's
+       report
+     - @CITIME@
+   * - 17
+     - S4 and the DAC legs are pfet_01v8_lvt, where the parts list names
+       NMOS switches.
+     - serious
+     - None in the circuit. They pass 1.17 to 1.67 V, where an
+       nfet_01v8_lvt with its gate at 1.7 V keeps 0.15 V of overdrive only
+       up to 0.84 V at ss_cold, and the gate common mode equals the
+       references', so no NMOS switch can pass them. The README states
+       the departure.
+     - headroom bench, least overdrive of S4 and the legs while on
+     - @PMOS@
+
+5. Repairs after the first cut
+==============================
+
+The first cut's own runs showed the faults below. Each row names the run
+that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 18 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - R1
+     - The followers of the stage and the S/H were nfet_01v8_lvt, not the
+       parts list's nfet_01v8.
+     - serious
+     - nfet_01v8 followers in deep n-well, REFP and REFN at 1.67 and
+       1.17 V. The level-shifter replicas are W/L 6/2, so their drop
+       includes the turn-on loss, and their sinks are unequal by the
+       ladder current.
+     - startup bench (gate common mode), flash bench (ladder against the
+       stage outputs), bias bench (T5 - T3)
+     - @R1@
+   * - R2
+     - The switch figure judged a planned range and read -0.03 V at
+       ss_cold.
+     - serious
+     - The headroom bench drives a full-scale sine through the S/H and two
+       slices and takes each switch's least overdrive and each sink's
+       least margin while on, from replicas evaluated at the recorded
+       terminal voltages.
+     - headroom bench, every corner
+     - @R2@
+   * - R3
+     - In the converter a stage saw 0.03 to 0.04 less gain than on its
+       bench, 1.847 at ff_hot.
+     - serious
+     - The residue and settling benches are driven by the S/H. The
+       gain follows the source resistance and the width of S1, not the
+       comparators' kick (1.8819 and 1.8827 with the comparators fired
+       before and after S0 opened, at tt). 150 fF units and an 80 uA
+       follower raise the gain, and S1 at w=3 empties C2 in the reset.
+     - residue bench, converter block run
+     - @R3@
+   * - R4
+     - The flash, clock generator and bias benches had no row, so CI never
+       ran them.
+     - serious
+     - Rows of the project's own on wrong flash decisions, the ladder
+       common mode, T5 - T3, bias start-up, the VBN kick and recovery,
+       non-overlap, the reset pulse and clock start-up.
+     - flash, bias and clockgen benches, every corner
+     - @R4@
+   * - R5
+     - Open items of the first cut: VBN kick, reset-pulse load and width,
+       clock start-up, ladder loading, the residue bench's operating
+       point and the comparator's 30 mV goal.
+     - serious
+     - 0.5 pF on VBN, counted clock loads with a reset pulse timed by an
+       NMOS gate capacitor, start-up from all four latch states, unequal
+       shifter sinks, defined SR latch states in the residue and settling
+       benches, comparator pairs of 4/1.
+     - bias, clockgen, flash, residue and comparator benches
+     - @R5@
+   * - R6
+     - The stage was not drawn, so its rows judged the schematic.
+     - serious
+     - layout/stage.py draws it with gdstk, and every bench that lists the
+       stage simulates its C-only extraction.
+     - DRC, LVS and the residue bench in the stage's own configuration,
+       every stage bench in the converter's
+     - @R6@

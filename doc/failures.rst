@@ -50,7 +50,9 @@ nfet_01v8 follower the output sat at 0.35 V, the sink kept only 0.1 V at
 full scale, and the residue bench gave a gain of 1.847 and a linearity
 error of 3.7%. The follower is now an nfet_01v8_lvt device, whose Vgs is
 0.12 V lower, and S0 is half as wide. The gain rose to 1.89 and the
-linearity error fell below 0.1% at every corner.
+linearity error fell below 0.1% at every corner. The revision after the
+first cut returned the follower to nfet_01v8 and raised REFP and REFN by
+the 0.12 V difference in Vgs instead (entry 21).
 
 5. Charge error of the simulator on floating nodes
 ==================================================
@@ -185,3 +187,112 @@ In a draft of the comparator bench, let window = (time > 53.9n) sent the
 output to a file named 53.9n), so every measure failed and the ends of
 the offset search were never checked. The bench now uses meas on whole
 signals and the gt, lt and ne operators.
+
+21. Stage gain in the converter under the residue bench's
+=========================================================
+
+The converter's own block run gave a stage gain 0.03 to 0.04 below the
+residue bench, 1.847 at ff_hot against the 1.85 goal. The bench drove the
+stage from an ideal source through 50 ohm, while in the converter a
+follower of about 2 kohm drives it. At tt the bench gave 1.8995 from 50 ohm,
+1.887 from 2 kohm and 1.882 from the S/H itself. Delaying the comparators'
+firing past S0's opening left 1.8827, so their kick was not the cause. The
+gain follows the width of S1 (1.866, 1.882 and 1.909 for w=0.42/0.15, 1/0.5
+and 3/0.5), whose channel charge lands on the floating plates in a share
+set by the source resistance. The residue and settling benches now drive
+the stage from the S/H, and the stage was resized (entries 22 and 25).
+
+22. Gain of the drawn stage at ff_hot
+=====================================
+
+The first drawing of the stage gave a residue gain of 1.834, 1.8515 and
+1.811 at tt, ss_cold and ff_hot on the extracted netlist, against 1.8825,
+1.896 and 1.863 on the schematic. Each gate node carried 2.2 fF to VSS,
+0.55 fF to VDD and 0.99 fF to the other half's gate, against the 1 fF
+estimate, and a gate femtofarad costs about 0.008 of gain. The units are
+now 150 fF, so the fixed wiring weighs less, and the follower and its sink
+were scaled to 80 uA to keep the settling time. On the schematic the gain
+at ff_hot rose from 1.864 to 1.889 and the settling time at ss_cold was
+9.1 ns.
+
+23. Input feedthrough into the floating plates of the drawn stage
+==================================================================
+
+Metal the full length of the source and drain strips of S1, SG and the
+reset switches coupled each input to its floating plates by about 0.6 fF
+a half. The next input, which moves while the stage amplifies, then read
+as 0.19% of residue memory and 0.13% of linearity error at tt. Metal now
+sits only at opposite ends of each strip, which gave 0.088% and 0.054%.
+
+24. Gate and stack-node runs of the drawn stage
+===============================================
+
+The first spine route ran both halves' gate tracks 0.8 um apart and took
+the gate through the met3 crossovers, which gave a gain of 1.8185 at tt.
+The stack node now takes the crossovers and the gate runs are 5.2 um
+apart (gain 1.832). The stack-node runs 0.3 um apart coupled the halves
+by 1.15 fF, and 0.69 fF at 3 um.
+
+25. Gate common mode rising with the residue
+============================================
+
+At ss_cold the gate common mode of a stage rose from 1.29 V to 1.52 V at
+the ends of the input range, and one gate reached 1.87 V at 1.7 V supply,
+while the middle of the range sat where planned (residue and flash
+benches with 150 fF units). The reset pulse empties each capacitor
+through S1 and its reset switch, and at w=1 S1 passes 0.8 V with only
+0.25 V of overdrive, so about half of C2's charge was left after 2 ns. The
+common-mode part of that charge has no other path out and grows with the
+previous residue. S1 is now w=3 and the reset pulse 4 ns, which took the
+rise at 0.46 V of input from 170 mV to 71 mV at ss_cold and the settling
+time there from 9.1 to 13.8 ns.
+
+26. Reset pulse that followed the passives
+==========================================
+
+The reset pulse came from a MIM capacitor and an inverter and measured
+1.5 to 2.8 ns over the corners. An NMOS gate capacitor, whose Cox moves
+0.2% over the corners, sensed by a ratioed pair that trips near the NMOS
+threshold, now holds it within 10% of its value at every corner.
+
+27. Ladder taps above the stage outputs
+=======================================
+
+Level-shifter replicas copied from the stage follower at its own density
+left the ladder taps 47 to 78 mV above the stage outputs, because a
+replica sees no turn-on loss. Long devices of W/L 3 drop that loss as
+well and track the stage outputs over the corners within 8 mV.
+
+28. Ladder current taken from the level shifters
+================================================
+
+Equal 40 uA sinks under the two level shifters lost the 5.7 uA that the
+ladder draws and 13 mV to their unequal drain voltages, so T5 - T3 was 110
+to 116 mV against 125 mV. The REFP sink is now smaller and the REFN sink
+larger by that current, which gives 124 to 127 mV.
+
+29. Clock loads overestimated in the clock generator bench
+==========================================================
+
+The clock generator bench loaded each phase with up to 1.5 pF, eight
+times the gates and wire counted from the netlists. With the counted
+loads the non-overlap at ff_hot fell from 0.40 to 0.29 ns, which is still
+above its 0.2 ns goal.
+
+30. VBN kick with four-unit sinks
+=================================
+
+With the stage sinks grown to four units, S3 of six or eight sinks
+switching at once kicked VBN by 102 mV at tt, over its 100 mV goal. A
+0.5 pF MIM capacitor on VBN holds the kick to 60 mV, and VBN still
+returns within 1 mV in 21 ns (bias bench, tt).
+
+31. Threshold of the settling bench's first run lost at its reset
+=================================================================
+
+The settling bench measures the S/H's gain and offset in a first run and
+aims the held input at a comparator threshold in a second. Vectors made
+in the first run belong to its plot and are gone after reset, so the
+check of the aim failed with an invalid expression. The thresholds now
+pass to the second run as control variables.
+

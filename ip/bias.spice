@@ -13,27 +13,36 @@ XRIN   IBIAS VBN  VSS  sky130_fd_pr__res_high_po w=0.35 l=1     $ 1.7 kohm, keep
 XMU    VBN   VBN  VSS  VSS sky130_fd_pr__nfet_01v8 w=4 l=1      $ mirror unit, 20 uA
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 CVBN   VBN   VSS  20f                                          $ estimate, pin and local wire
+* S3 of six or eight sinks of four units switching at once kicked VBN by
+* 102 mV. 0.5 pF holds the kick to 60 mV and VBN still returns within
+* 1 mV in 21 ns. 1.8 pF cut the kick to 25 mV but left 4.5 mV 20 ns
+* after the edge (bias bench, tt).
+XCVBN  VBN   VSS  sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8       $ 0.5 pF
 
-* ---- REFP level shifter --------------------------------------------------
-* Replica of the stage follower at its current density (10 uA/um), in deep
-* n-well with the p-well on the source. The p-well to deep n-well diode is
-* left out of the schematic. The kit's pw2dn model adds a false current of
-* about 2 uA to a follower source in ngspice (sidewall term in transient,
-* area term at the operating point), so the well is marked in the layout.
+* ---- level shifters ------------------------------------------------------
+* Each shifter drops its reference by one stage follower Vgs plus the
+* 85 to 120 mV that a stage gate loses at follower turn-on, so the ladder
+* taps share the stage outputs' common mode. A long device at W/L = 3 has
+* that drop and tracks the stage outputs over the corners within 6 mV in
+* the flash bench, where a copy of the stage follower at its own density
+* left the taps 47 to 78 mV high. Both sit in deep n-well with the p-well
+* on the source. The p-well to deep n-well diode is left out of the
+* schematic. The kit's pw2dn model adds a false current of about 2 uA to a
+* follower source in ngspice (sidewall term in transient, area term at the
+* operating point), so the well is marked in the layout.
+*
+* The ladder draws about 5.7 uA from REFP_LS into REFN_LS. The REFP sink
+* is smaller and the REFN sink larger by that current plus 2 uA, so the
+* followers carry about 38 and 42 uA and their Vgs differ by the 13 mV
+* that the unequal drain voltages of followers and sinks would otherwise
+* take from the span. Equal 40 uA sinks gave a span of 0.46 V.
 
-XFP    VDD   REFP REFP_LS REFP_LS sky130_fd_pr__nfet_01v8 w=4 l=0.5   $ 40 uA, stage density
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSP1   REFP_LS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1          $ sink unit
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSP2   REFP_LS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1          $ sink unit
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* ---- REFN level shifter --------------------------------------------------
-
-XFN    VDD   REFN REFN_LS REFN_LS sky130_fd_pr__nfet_01v8 w=4 l=0.5   $ 40 uA, stage density
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSN1   REFN_LS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1          $ sink unit
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSN2   REFN_LS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1          $ sink unit
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XFP    VDD   REFP REFP_LS REFP_LS sky130_fd_pr__nfet_01v8 w=6 l=2     $ shift of Vgs plus turn-on loss
++ ad=1.74 as=1.74 pd=12.58 ps=12.58
+XSP    REFP_LS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6.5 l=1        $ 32.5 uA, 1.625 mirror units
++ ad=1.885 as=1.885 pd=13.58 ps=13.58
+XFN    VDD   REFN REFN_LS REFN_LS sky130_fd_pr__nfet_01v8 w=6 l=2     $ as XFP
++ ad=1.74 as=1.74 pd=12.58 ps=12.58
+XSN    REFN_LS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=9.5 l=1        $ 47.5 uA, 2.375 mirror units
++ ad=2.755 as=2.755 pd=19.58 ps=19.58
 .ends bias

@@ -42,37 +42,49 @@ XDEL6  D5   ND        VDD VSS clockgen_inv  wn=0.42 wp=0.84
 XLATE  N    ND   LB   VDD VSS clockgen_nor2 wn=1    wp=4     $ falls with N, rises after ND
 XEARLY N    VSS  EB   VDD VSS clockgen_nor2 wn=1    wp=4     $ same gate as XLATE, so PE rises with P
 
-* phase, 1.5 pF (S1, SG, reset, S3 or S4 of half the S/H and stages, wire)
+* Each load below is the count of the converter's gates and wire in the
+* clock generator bench. The buffers were sized for estimates up to eight
+* times larger, so their edges are fast.
+
+* phase, 0.19 pF (S1, SG, S3 and DAC leg NAND inputs of half the slices and S/H, wire)
 XP1    LB   P1        VDD VSS clockgen_inv  wn=2    wp=4.5           $ fanout 4
 XP2    P1   P2        VDD VSS clockgen_inv  wn=4    wp=9     n=2     $ fanout 4
-XP3    P2   P         VDD VSS clockgen_inv  wn=4    wp=10    n=8     $ 230 ps rise, 185 ps fall at tt
+XP3    P2   P         VDD VSS clockgen_inv  wn=4    wp=10    n=8     $ 65 ps rise, 55 ps fall at tt
 
-* complement, 0.5 pF (PMOS switch gates, wire)
+* complement, 0.08 pF (stack and hold switch gates, wire)
 XB1    LB   B1        VDD VSS clockgen_inv  wn=2    wp=4.5           $ two stages, edges within 50 ps of P
 XB2    B1   PB        VDD VSS clockgen_inv  wn=4    wp=9     n=3
 
-* early phase, 0.3 pF (S0 gates, wire)
+* early phase, 0.07 pF (S0 control inverters, wire)
 XE1    EB   E1        VDD VSS clockgen_inv  wn=1    wp=2.2
 XE2    E1   E2        VDD VSS clockgen_inv  wn=3    wp=7
-XE3    E2   PE        VDD VSS clockgen_inv  wn=4    wp=9     n=2     $ 150 ps fall sets the sampling edge
+XE3    E2   PE        VDD VSS clockgen_inv  wn=4    wp=9     n=2     $ 60 ps fall sets the sampling edge
 
-* comparator clock, 0.45 pF (13 comparators at 30 fF, wire)
+* comparator clock, 0.12 pF (13 comparators at 4 fF, wire)
 XC1    EB   C1        VDD VSS clockgen_inv  wn=1    wp=2.2
 XC2    C1   C2        VDD VSS clockgen_inv  wn=3    wp=7
-XC3    C2   CK        VDD VSS clockgen_inv  wn=4    wp=9     n=3     $ 210 ps rise, 150 ps fall at tt
+XC3    C2   CK        VDD VSS clockgen_inv  wn=4    wp=9     n=3     $ 60 ps fall at tt
 
 * reset pulse
-* The width comes from a poly resistor and a MIM capacitor rather than from
-* gate delays, so it moves with the passives (1.5 to 2.7 ns) and not with
-* the transistor corner as well.
+* NB discharges RD through a poly resistor into a MOS gate capacitor, whose
+* Cox moves 0.2% over the corners where a MIM capacitor moves 15%. RD is
+* sensed by a wide NMOS against a narrow PMOS that NB turns on, so the trip
+* point sits near the NMOS threshold and falls at fast and hot corners,
+* where the RC is shorter. At 19 kohm the pulse held 2.0 to 2.1 ns over the
+* corners (1.5 to 2.8 ns with a MIM capacitor and an inverter). It is now
+* twice as long, so the 300 fF of C2 empties through S1 and R2 at ss_cold.
 XR1    N    NB        VDD VSS clockgen_inv  wn=1    wp=2
-XRES   NB   RD   VSS  sky130_fd_pr__res_high_po w=0.35 l=20      $ 21 kohm
-XCAP   VSS  RD        sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07   $ 100 fF, 2.0 ns pulse at tt
-CRD    RD   VSS       3f                                          $ estimate, bottom plate and wire
-XR2    RD   RDB       VDD VSS clockgen_inv  wn=1    wp=2
+XRES   NB   RD   VSS  sky130_fd_pr__res_high_po w=0.35 l=36      $ 38 kohm, 4 ns pulse
+XCAP   VSS  RD   VSS  VSS sky130_fd_pr__nfet_01v8 w=5 l=2.6        $ 100 fF of gate
++ ad=1.45 as=1.45 pd=10.58 ps=10.58
+CRD    RD   VSS       3f                                          $ estimate, wire
+XSN    RDB  RD   VSS  VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15        $ ten times the PMOS, trips near threshold
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSP    RDB  NB   VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15     $ on only while NB is low
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
 XR3    NB   RDB  R0   VDD VSS clockgen_nor2 wn=1    wp=4     $ high from N rising until RD falls
 XR4    R0   R1        VDD VSS clockgen_inv  wn=2    wp=4.5
-XR5    R1   PR        VDD VSS clockgen_inv  wn=4    wp=9     n=2     $ 0.2 pF of reset gates and wire
+XR5    R1   PR        VDD VSS clockgen_inv  wn=4    wp=9     n=2     $ 0.21 pF of reset gates and wire
 .ends clockgen_phase
 
 * ---- clock input and the two phases --------------------------------------

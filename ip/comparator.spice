@@ -6,17 +6,20 @@
 
 * ---- tail
 * A weak tail keeps the tail node's rise small when the comparator fires,
-* so it kicks the shared inputs and taps less. 1.3 ns at tt for 0.2 mV
+* so it kicks the shared inputs and taps less. 1.6 ns at tt for 0.2 mV
 * (comparator bench).
 XMT    TAIL  CK    VDD   VDD  sky130_fd_pr__pfet_01v8      w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58
 
 * ---- input and reference pairs
-* 2 um2 each for 3 sigma near 25 mV. Larger pairs kick the flash inputs
-* past its thresholds (flash bench). Near gm/ID of 10 (1.4 uA/um at tt).
-XMIP   XB    INP   TAIL  VDD  sky130_fd_pr__pfet_01v8_lvt  w=4  l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
-XMIN   XA    INN   TAIL  VDD  sky130_fd_pr__pfet_01v8_lvt  w=4  l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
-XMRP   XA    RP    TAIL  VDD  sky130_fd_pr__pfet_01v8_lvt  w=4  l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
-XMRN   XB    RN    TAIL  VDD  sky130_fd_pr__pfet_01v8_lvt  w=4  l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
+* The pairs carry about 70% of the offset variance (a 10 mV gate shift
+* moves the trip point 8.3 mV on the input pair, 7.1 mV on the reference
+* pair and 6.9 mV on the latch PMOS). At 4/0.5 um the comparator gave
+* 36.1 mV 3 sigma over 50 samples. Length, not width, was added, so the
+* overlap that couples the X nodes into the inputs is unchanged.
+XMIP   XB    INP   TAIL  VDD  sky130_fd_pr__pfet_01v8_lvt  w=4  l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ sigma Vth 4.7 mV against 8.3 mV at l=0.5
+XMIN   XA    INN   TAIL  VDD  sky130_fd_pr__pfet_01v8_lvt  w=4  l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMRP   XA    RP    TAIL  VDD  sky130_fd_pr__pfet_01v8_lvt  w=4  l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMRN   XB    RN    TAIL  VDD  sky130_fd_pr__pfet_01v8_lvt  w=4  l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58
 
 * ---- latch
 * 2 um2 (p) and 1 um2 (n) keep the latch's share of the offset under the

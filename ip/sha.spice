@@ -33,11 +33,15 @@ XRB    IN    P1R   BB    VSS   sky130_fd_pr__nfet_01v8_lvt  w=2    l=0.5  ad=0.5
 * hold switches
 XHA    BA    P2B   REFP  VDD   sky130_fd_pr__pfet_01v8_lvt  w=2    l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 5 kohm x 100 fF at 1.05 V, 0.5 ns
 XHB    BB    P2B   REFN  VDD   sky130_fd_pr__pfet_01v8_lvt  w=2    l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58
+* Each hold switch dumps its channel charge on the bottom plates as it
+* opens, while the gate and plates float until P1. Without the dummies the
+* plates rose to 2.0 V in every period and the gate to 2.3 V after an
+* overload (overrange bench).
+XDA    BA    P2    BA    VDD   sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ dummy, half the hold switch
+XDB    BB    P2    BB    VDD   sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ dummy, half the hold switch
 
 * follower in deep n-well, sink and S3, as in the stage
-* An nfet_01v8 follower left the output common mode at 0.39 V at ss_cold
-* and the low side's sink near the edge of saturation.
-XF     VDD   G     OUT   OUT   sky130_fd_pr__nfet_01v8_lvt  w=6    l=0.5  ad=1.74  as=1.74  pd=12.58 ps=12.58  $ 10 uA/um, gm/ID 9.2 to 10.3, Vgs 0.66 to 0.73 V
+XF     VDD   G     OUT   OUT   sky130_fd_pr__nfet_01v8      w=6    l=0.5  ad=1.74  as=1.74  pd=12.58 ps=12.58  $ 10 uA/um, output common mode 0.52 to 0.56 V
 XK1    OUT   VBN   KS    VSS   sky130_fd_pr__nfet_01v8      w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ mirror unit, 20 uA, gm/gds 150
 XK2    OUT   VBN   KS    VSS   sky130_fd_pr__nfet_01v8      w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ mirror unit
 XK3    OUT   VBN   KS    VSS   sky130_fd_pr__nfet_01v8      w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ mirror unit

@@ -19,48 +19,54 @@ XPB    Y     B     VDD   VDD   sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 a
 
 .subckt stage_half IN OUT BA BB B2 NA NAX NB NBX PS PSR PA PAB VBN RA RAX RB RBX VDD VSS
 
-* capacitors, 100 fF units
-XC1A   X     BA    sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07   $ bottom plate driven by the DAC
-XC1B   X     BB    sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-XC2A   G     B2    sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07   $ bottom plate on the stack node
-XC2B   G     B2    sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+* capacitors, 150 fF units
+* 100 fF units gave a gain of 1.81 at ff_hot once drawn, because the gate
+* and stack-node wiring does not shrink with the units.
+XC1A   X     BA    sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66   $ bottom plate driven by the DAC
+XC1B   X     BB    sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
+XC2A   G     B2    sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66   $ bottom plate on the stack node
+XC2B   G     B2    sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
 
 * sampling switches
-XS1X   IN    PS    X     VSS   sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ 3.4 kohm x 200 fF, 0.7 ns
-XS1G   IN    PS    G     VSS   sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ same as S1X
+* S1 also carries the reset of each top plate. At w=1 the reset left up to
+* half the previous charge on C2 at ss_cold, where S1 passes 0.8 V with
+* 0.25 V of overdrive, and the gate common mode rose by 0.17 V at full
+* scale (residue bench).
+XS1X   IN    PS    X     VSS   sky130_fd_pr__nfet_01v8_lvt  w=3    l=0.5  ad=0.87  as=0.87  pd=6.58  ps=6.58   $ 1.2 kohm x 300 fF, 0.4 ns
+XS1G   IN    PS    G     VSS   sky130_fd_pr__nfet_01v8_lvt  w=3    l=0.5  ad=0.87  as=0.87  pd=6.58  ps=6.58   $ same as S1X
 XSG    G     PS    OUT   VSS   sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42   $ minimum, only 5 fF at OUT
 
 * bottom-plate reset
 * The first draft's w=1 left part of the previous DAC level on the bottom
 * plates after a 2 ns pulse, which moved the gate common mode by 50 mV.
-XRA    IN    PSR   BA    VSS   sky130_fd_pr__nfet_01v8_lvt  w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 4.2 kohm x 100 fF at 0.8 V and ss_cold, 3.5 tau in 1.5 ns
-XRB    IN    PSR   BB    VSS   sky130_fd_pr__nfet_01v8_lvt  w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
-XR2    IN    PSR   B2    VSS   sky130_fd_pr__nfet_01v8_lvt  w=4    l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58   $ twice the capacitance
+XRA    IN    PSR   BA    VSS   sky130_fd_pr__nfet_01v8_lvt  w=3    l=0.5  ad=0.87  as=0.87  pd=6.58  ps=6.58   $ 2.8 kohm x 150 fF at 0.8 V and ss_cold, 3.5 tau in 1.5 ns
+XRB    IN    PSR   BB    VSS   sky130_fd_pr__nfet_01v8_lvt  w=3    l=0.5  ad=0.87  as=0.87  pd=6.58  ps=6.58
+XR2    IN    PSR   B2    VSS   sky130_fd_pr__nfet_01v8_lvt  w=6    l=0.5  ad=1.74  as=1.74  pd=12.58 ps=12.58  $ twice the capacitance
 
 * stack switch
-XS4    X     PAB   B2    VDD   sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ minimum load on X, 11 kohm in series with 200 fF
+XS4    X     PAB   B2    VDD   sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ minimum load on B2, 11 kohm in series with 300 fF
 
 * DAC legs
-XLA    BA    NA    RA    VDD   sky130_fd_pr__pfet_01v8_lvt  w=2    l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 5 kohm x 100 fF, 0.5 ns
+XLA    BA    NA    RA    VDD   sky130_fd_pr__pfet_01v8_lvt  w=2    l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 5 kohm x 150 fF, 0.75 ns
 XLAX   BA    NAX   RAX   VDD   sky130_fd_pr__pfet_01v8_lvt  w=2    l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58
 XLB    BB    NB    RB    VDD   sky130_fd_pr__pfet_01v8_lvt  w=2    l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58
 XLBX   BB    NBX   RBX   VDD   sky130_fd_pr__pfet_01v8_lvt  w=2    l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 * follower in deep n-well, sink and S3
-* The follower is lvt. Its gate common mode settles at about 1.2 V, not
-* 1.30 V, because the stack node and the follower's own channel take
-* charge at turn-on. In the first draft an nfet_01v8 follower (Vgs 0.81 V
-* at tt) left the sink 0.1 V at full scale.
-XF     VDD   G     OUT   OUT   sky130_fd_pr__nfet_01v8_lvt  w=6    l=0.5  ad=1.74  as=1.74  pd=12.58 ps=12.58  $ 10 uA/um, gm/ID 9.0 at ff_hot, gm 540 uS, gain 0.985
+* The references sit 0.12 V above the first cut's, by the Vgs of this
+* nfet_01v8 over the lvt device, so the gate common mode lands near 1.30 V
+* after the charge that the stack node and the channel take at turn-on.
+XF     VDD   G     OUT   OUT   sky130_fd_pr__nfet_01v8      w=8    l=0.5  ad=2.32  as=2.32  pd=16.58 ps=16.58  $ 10 uA/um, gm 720 uS into 600 fF, gain 0.983
 XK1    OUT   VBN   KS    VSS   sky130_fd_pr__nfet_01v8      w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ mirror unit, 20 uA, gm/gds 150
 XK2    OUT   VBN   KS    VSS   sky130_fd_pr__nfet_01v8      w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ mirror unit
 XK3    OUT   VBN   KS    VSS   sky130_fd_pr__nfet_01v8      w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ mirror unit
-XS3    KS    PA    VSS   VSS   sky130_fd_pr__nfet_01v8      w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 200 ohm, 12 mV at 60 uA
+XK4    OUT   VBN   KS    VSS   sky130_fd_pr__nfet_01v8      w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ mirror unit
+XS3    KS    PA    VSS   VSS   sky130_fd_pr__nfet_01v8      w=5    l=0.15 ad=1.45  as=1.45  pd=10.58 ps=10.58  $ 160 ohm, 13 mV at 80 uA
 
 * ---- estimated parasitics
-CPBA   BA    VSS   2f
-CPBB   BB    VSS   2f
-CPB2   B2    VSS   4f
+CPBA   BA    VSS   3f
+CPBB   BB    VSS   3f
+CPB2   B2    VSS   6f
 CWX    X     VSS   1.5f
 CWG    G     VSS   1f
 CWBA   BA    VSS   1f

@@ -73,14 +73,18 @@ def fit_residue(inputs, residues, decisions):
     }
 
 
-def memory_pct(residues, inputs):
-    """Residue change of one input after +FS and after -FS, last four periods."""
+def memory_pct(residues, inputs, gain):
+    """Residue change of one input after +FS and after -FS, last four periods.
+
+    The S/H holds the two inputs a fraction of a millivolt apart, so the
+    fitted gain times that difference is taken out first."""
     after_high, after_low = residues[-3], residues[-1]
     if abs(inputs[-3] - inputs[-1]) > 1e-3:
         raise MeasureError(f"memory inputs differ: {inputs[-3]:.4g} V and {inputs[-1]:.4g} V")
     if not (inputs[-4] > 0.4 and inputs[-2] < -0.4):
         raise MeasureError("memory periods do not follow +FS and -FS")
-    return abs(after_high - after_low) / FULL_SCALE * 100
+    change = (after_high - after_low) - gain * (inputs[-3] - inputs[-1])
+    return abs(change) / FULL_SCALE * 100
 
 
 def main():
@@ -96,7 +100,7 @@ def main():
     fit = fit_residue(inputs[staircase], residues[staircase], decisions[staircase])
     for name in ("gain", "step", "offset", "linearity_pct"):
         emit(name, fit[name])
-    emit("memory_pct", memory_pct(residues, inputs))
+    emit("memory_pct", memory_pct(residues, inputs, fit["gain"]))
     emit("levels", inputs[staircase].size)
     if beyond.size:
         # levels past full scale, which redundancy sends to the next stage

@@ -67,12 +67,19 @@ def test_fit_refuses_bad_points(arguments):
 def test_memory_in_both_orders(first, second):
     inputs = np.array([0.55, 0.2, -0.55, 0.2])
     residues = np.array([0.6, first, -0.6, second])
-    assert memory_pct(residues, inputs) == pytest.approx(0.06, abs=1e-9)
+    assert memory_pct(residues, inputs, 1.9) == pytest.approx(0.06, abs=1e-9)
+
+
+@pytest.mark.parametrize("first, second", [(0.2004, 0.2), (0.2, 0.2004)])
+def test_memory_takes_out_the_held_difference(first, second):
+    inputs = np.array([0.55, first, -0.55, second])
+    residues = np.array([0.6, 1.9 * first + 0.0002, -0.6, 1.9 * second])
+    assert memory_pct(residues, inputs, 1.9) == pytest.approx(0.02, abs=1e-9)
 
 
 def test_memory_refuses_unequal_inputs():
     with pytest.raises(MeasureError):
-        memory_pct(np.zeros(4), np.array([0.55, 0.2, -0.55, 0.25]))
+        memory_pct(np.zeros(4), np.array([0.55, 0.2, -0.55, 0.25]), 1.9)
 
 
 def write_run(folder, inputs, residues, decisions, supply=1.8):
