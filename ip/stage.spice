@@ -15,7 +15,8 @@ XPB    Y     B     VDD   VDD   sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 a
 * IN is this half's input. BA, BB and B2 are the bottom plates, joined to
 * the other half's by S0 in the parent. RA and RB are the references that
 * the DAC legs of C1a and C1b apply for a high decision (NA, NB low), RAX
-* and RBX those for the opposite one (NAX, NBX low).
+* and RBX those for the opposite one (NAX, NBX low). Plate, wire and well
+* parasitics come from the extracted layout, which every bench simulates.
 
 .subckt stage_half IN OUT BA BB B2 NA NAX NB NBX PS PSR PA PAB VBN RA RAX RB RBX VDD VSS
 
@@ -62,21 +63,6 @@ XK2    OUT   VBN   KS    VSS   sky130_fd_pr__nfet_01v8      w=4    l=1    ad=1.1
 XK3    OUT   VBN   KS    VSS   sky130_fd_pr__nfet_01v8      w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ mirror unit
 XK4    OUT   VBN   KS    VSS   sky130_fd_pr__nfet_01v8      w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ mirror unit
 XS3    KS    PA    VSS   VSS   sky130_fd_pr__nfet_01v8      w=5    l=0.15 ad=1.45  as=1.45  pd=10.58 ps=10.58  $ 160 ohm, 13 mV at 80 uA
-
-* ---- estimated parasitics
-CPBA   BA    VSS   3f
-CPBB   BB    VSS   3f
-CPB2   B2    VSS   6f
-CWX    X     VSS   1.5f
-CWG    G     VSS   1f
-CWBA   BA    VSS   1f
-CWBB   BB    VSS   1f
-CWB2   B2    VSS   1.5f
-CWOUT  OUT   VSS   2f
-* p-well to deep n-well junction, 7 um x 4 um. A capacitor stands for the
-* kit's pw2dn diode, whose model adds a false source current and stalls
-* the transient solver. The well is marked in the layout.
-CDNW   OUT   VDD   5f
 .ends stage_half
 
 * ---- stage -----------------------------------------------------------------
@@ -108,11 +94,4 @@ XGH    H     PA    NH    VDD   VSS   stage_nand2
 XGHB   HB    PA    NHB   VDD   VSS   stage_nand2
 XGL    L     PA    NL    VDD   VSS   stage_nand2
 XGLB   LB    PA    NLB   VDD   VSS   stage_nand2
-
-* ---- estimated wire loads
-CWS0G  S0G   VSS   1f
-CWNH   NH    VSS   1f
-CWNHB  NHB   VSS   1f
-CWNL   NL    VSS   1f
-CWNLB  NLB   VSS   1f
 .ends stage
