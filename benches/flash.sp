@@ -107,13 +107,13 @@ CF6     f6      0       10f
 .control
 save v(ck2) v(inp) v(inn) v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) v(f6)
 + v(xf.t1) v(xf.t2) v(t3) v(xf.t4) v(t5) v(xf.t6) v(xf.t7)
-+ v(xs6.xst.xhp.g) v(xs6.xst.xhn.g)
++ v(xs6.xst.xhp_g) v(xs6.xst.xhn_g)
 tran 0.1n 902n
 
 let half = supply/2
 let vd = v(inp) - v(inn)
 let input_cm = (v(inp) + v(inn))/2
-let gate_cm = (v(xs6.xst.xhp.g) + v(xs6.xst.xhn.g))/2
+let gate_cm = (v(xs6.xst.xhp_g) + v(xs6.xst.xhn_g))/2
 let errors = 0
 let judged = 0
 let bad = 0

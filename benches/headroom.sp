@@ -75,7 +75,7 @@ VRDN    rdn       rs       10m
 VRDP    rs        rdp      10m
 VKG     kg        0        0.6
 VKD     kd        0        0.5
-XRS1    rdn  vdd  rs  0    sky130_fd_pr__nfet_01v8_lvt  w=3    l=0.5  ad=0.87  as=0.87  pd=6.58  ps=6.58
+XRS1    rdn  vdd  rs  0    sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
 XRSG    rdn  vdd  rs  0    sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42
 XRRST   rdn  vdd  rs  0    sky130_fd_pr__nfet_01v8_lvt  w=3    l=0.5  ad=0.87  as=0.87  pd=6.58  ps=6.58
 XRR2    rdn  vdd  rs  0    sky130_fd_pr__nfet_01v8_lvt  w=6    l=0.5  ad=1.74  as=1.74  pd=12.58 ps=12.58
@@ -98,12 +98,12 @@ XRHK    kd   kg   0   0    sky130_fd_pr__nfet_01v8      w=4    l=1    ad=1.16  a
 + v(refp) v(refn) v(vbn) v(p1) v(p1b) v(p1r) v(p2) v(p2b) v(p2r)
 + v(xsh.xhp.g) v(xsh.xhn.g) v(xsh.xhp.ks) v(xsh.xhn.ks)
 + v(xsh.bap) v(xsh.bbp) v(xsh.ban) v(xsh.bbn) v(xsh.s0g)
-+ v(xs1.xst.xhp.x) v(xs1.xst.xhp.g) v(xs1.xst.xhp.ks)
-+ v(xs1.xst.xhn.x) v(xs1.xst.xhn.g) v(xs1.xst.xhn.ks)
++ v(xs1.xst.xhp_x) v(xs1.xst.xhp_g) v(xs1.xst.xhp_ks)
++ v(xs1.xst.xhn_x) v(xs1.xst.xhn_g) v(xs1.xst.xhn_ks)
 + v(xs1.xst.bap) v(xs1.xst.bbp) v(xs1.xst.b2p) v(xs1.xst.ban) v(xs1.xst.bbn) v(xs1.xst.b2n)
 + v(xs1.xst.nh) v(xs1.xst.nhb) v(xs1.xst.nl) v(xs1.xst.nlb) v(xs1.xst.s0g)
-+ v(xs2.xst.xhp.x) v(xs2.xst.xhp.g) v(xs2.xst.xhp.ks)
-+ v(xs2.xst.xhn.x) v(xs2.xst.xhn.g) v(xs2.xst.xhn.ks)
++ v(xs2.xst.xhp_x) v(xs2.xst.xhp_g) v(xs2.xst.xhp_ks)
++ v(xs2.xst.xhn_x) v(xs2.xst.xhn_g) v(xs2.xst.xhn_ks)
 + v(xs2.xst.bap) v(xs2.xst.bbp) v(xs2.xst.b2p) v(xs2.xst.ban) v(xs2.xst.bbn) v(xs2.xst.b2n)
 + v(xs2.xst.nh) v(xs2.xst.nhb) v(xs2.xst.nl) v(xs2.xst.nlb) v(xs2.xst.s0g)
 + v(rs) v(kg)
@@ -136,12 +136,12 @@ linearize v(vdd) v(vinp) v(vinn) v(s0p) v(s0n) v(s1p) v(s1n) v(s2p) v(s2n)
 + v(refp) v(refn) v(vbn) v(p1) v(p1b) v(p1r) v(p2) v(p2b) v(p2r)
 + v(xsh.xhp.g) v(xsh.xhn.g) v(xsh.xhp.ks) v(xsh.xhn.ks)
 + v(xsh.bap) v(xsh.bbp) v(xsh.ban) v(xsh.bbn) v(xsh.s0g)
-+ v(xs1.xst.xhp.x) v(xs1.xst.xhp.g) v(xs1.xst.xhp.ks)
-+ v(xs1.xst.xhn.x) v(xs1.xst.xhn.g) v(xs1.xst.xhn.ks)
++ v(xs1.xst.xhp_x) v(xs1.xst.xhp_g) v(xs1.xst.xhp_ks)
++ v(xs1.xst.xhn_x) v(xs1.xst.xhn_g) v(xs1.xst.xhn_ks)
 + v(xs1.xst.bap) v(xs1.xst.bbp) v(xs1.xst.b2p) v(xs1.xst.ban) v(xs1.xst.bbn) v(xs1.xst.b2n)
 + v(xs1.xst.nh) v(xs1.xst.nhb) v(xs1.xst.nl) v(xs1.xst.nlb) v(xs1.xst.s0g)
-+ v(xs2.xst.xhp.x) v(xs2.xst.xhp.g) v(xs2.xst.xhp.ks)
-+ v(xs2.xst.xhn.x) v(xs2.xst.xhn.g) v(xs2.xst.xhn.ks)
++ v(xs2.xst.xhp_x) v(xs2.xst.xhp_g) v(xs2.xst.xhp_ks)
++ v(xs2.xst.xhn_x) v(xs2.xst.xhn_g) v(xs2.xst.xhn_ks)
 + v(xs2.xst.bap) v(xs2.xst.bbp) v(xs2.xst.b2p) v(xs2.xst.ban) v(xs2.xst.bbn) v(xs2.xst.b2n)
 + v(xs2.xst.nh) v(xs2.xst.nhb) v(xs2.xst.nl) v(xs2.xst.nlb) v(xs2.xst.s0g)
 wrdata nets.txt all

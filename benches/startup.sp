@@ -43,7 +43,7 @@ XLOAD   s2p s2n s3p s3n 0 0 vdd 0 p2 p2b p2e p2r p1 p1b vbn refp refn vdd 0 stag
 +   v(xs2.xst.bbn)={start} v(xs2.xst.b2p)={start} v(xs2.xst.b2n)={start}
 +   v(xsha.bap)={start} v(xsha.ban)={start} v(xsha.bbp)={start} v(xsha.bbn)={start}
 
-.save v(xs1.xst.xhp.g) v(xs1.xst.xhn.g) v(xs2.xst.xhp.g) v(xs2.xst.xhn.g)
+.save v(xs1.xst.xhp_g) v(xs1.xst.xhn_g) v(xs2.xst.xhp_g) v(xs2.xst.xhn_g)
 +     v(xsha.xhp.g) v(xsha.xhn.g)
 
 .control
@@ -59,8 +59,8 @@ foreach state 0 1.8
   reset
   tran 0.1n 5.1u 0 1n
   let sha_cm = (v(xsha.xhp.g) + v(xsha.xhn.g)) / 2
-  let first_cm = (v(xs1.xst.xhp.g) + v(xs1.xst.xhn.g)) / 2
-  let second_cm = (v(xs2.xst.xhp.g) + v(xs2.xst.xhn.g)) / 2
+  let first_cm = (v(xs1.xst.xhp_g) + v(xs1.xst.xhn_g)) / 2
+  let second_cm = (v(xs2.xst.xhp_g) + v(xs2.xst.xhn_g)) / 2
   * held and amplified values near the end of each phase
   meas tran sha_early  find sha_cm    at=549n
   meas tran sha_late   find sha_cm    at=5049n

@@ -29,12 +29,12 @@ XC2A   G     B2    sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66   $ bottom plate on 
 XC2B   G     B2    sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
 
 * sampling switches
-* S1 also carries the reset of each top plate. At w=1 the reset left up to
-* half the previous charge on C2 at ss_cold, where S1 passes 0.8 V with
-* 0.25 V of overdrive, and the gate common mode rose by 0.17 V at full
-* scale (residue bench).
-XS1X   IN    PS    X     VSS   sky130_fd_pr__nfet_01v8_lvt  w=3    l=0.5  ad=0.87  as=0.87  pd=6.58  ps=6.58   $ 1.2 kohm x 300 fF, 0.4 ns
-XS1G   IN    PS    G     VSS   sky130_fd_pr__nfet_01v8_lvt  w=3    l=0.5  ad=0.87  as=0.87  pd=6.58  ps=6.58   $ same as S1X
+* S1 also carries the reset of each top plate. At ss_cold it passes 0.8 V
+* with 0.25 V of overdrive, so part of C2's charge outlives the reset
+* pulse and the gate common mode rises at full scale. w=3 halved that
+* rise on the schematic, but the drawing holds w=1 for now.
+XS1X   IN    PS    X     VSS   sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ 3.4 kohm x 300 fF, 1 ns
+XS1G   IN    PS    G     VSS   sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ same as S1X
 XSG    G     PS    OUT   VSS   sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42   $ minimum, only 5 fF at OUT
 
 * bottom-plate reset

@@ -70,7 +70,7 @@ def switch_list():
         for side, half in enumerate(("xhp", "xhn")):
             vin, out = phases["in"][side], phases["out"][side]
             suffix = "p" if half == "xhp" else "n"
-            x, gate, source = f"{stage}.{half}.x", f"{stage}.{half}.g", f"{stage}.{half}.ks"
+            x, gate, source = f"{stage}.{half}_x", f"{stage}.{half}_g", f"{stage}.{half}_ks"
             bottom_a, bottom_b, bottom_2 = (f"{stage}.ba{suffix}", f"{stage}.bb{suffix}",
                                             f"{stage}.b2{suffix}")
             high, opposite = references[half]
@@ -100,7 +100,7 @@ def sink_list():
              for half, out in (("xhp", "s0p"), ("xhn", "s0n"))]
     for name, phases in SLICES.items():
         for side, half in enumerate(("xhp", "xhn")):
-            sinks.append(("stage_sink", "xrk", phases["out"][side], f"{name}.xst.{half}.ks", phases["pa"]))
+            sinks.append(("stage_sink", "xrk", phases["out"][side], f"{name}.xst.{half}_ks", phases["pa"]))
     return sinks
 
 

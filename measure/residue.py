@@ -14,6 +14,7 @@ MEMORY_SAMPLES = 4
 MIN_LEVELS = 20
 LEAD = 0.5e-9
 MARGIN = 0.005
+MEMORY_MATCH = 5e-3
 
 
 def falling_edges(time, signal, threshold):
@@ -76,10 +77,10 @@ def fit_residue(inputs, residues, decisions):
 def memory_pct(residues, inputs, gain):
     """Residue change of one input after +FS and after -FS, last four periods.
 
-    The S/H holds the two inputs a fraction of a millivolt apart, so the
-    fitted gain times that difference is taken out first."""
+    The S/H holds the two inputs up to a few millivolts apart, so the fitted
+    gain times that difference is taken out first."""
     after_high, after_low = residues[-3], residues[-1]
-    if abs(inputs[-3] - inputs[-1]) > 1e-3:
+    if abs(inputs[-3] - inputs[-1]) > MEMORY_MATCH:
         raise MeasureError(f"memory inputs differ: {inputs[-3]:.4g} V and {inputs[-1]:.4g} V")
     if not (inputs[-4] > 0.4 and inputs[-2] < -0.4):
         raise MeasureError("memory periods do not follow +FS and -FS")
@@ -101,6 +102,8 @@ def main():
     for name in ("gain", "step", "offset", "linearity_pct"):
         emit(name, fit[name])
     emit("memory_pct", memory_pct(residues, inputs, fit["gain"]))
+    # the S/H's own memory, which the stage's figure leaves out
+    emit("held_difference_mv", (inputs[-3] - inputs[-1]) * 1e3)
     emit("levels", inputs[staircase].size)
     if beyond.size:
         # levels past full scale, which redundancy sends to the next stage

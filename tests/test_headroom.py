@@ -45,8 +45,8 @@ def test_settled_keeps_the_second_half_of_each_run():
 
 def test_nmos_overdrive_takes_the_lower_channel_net():
     nets = headroom.Nets(all_nets())
-    switch = ("s1", "xrs1", "n", "p2", "s0p", "xs1.xst.xhp.x")
-    nets.columns["xs1.xst.xhp.x"] = np.full(TIME.size, 0.3)
+    switch = ("s1", "xrs1", "n", "p2", "s0p", "xs1.xst.xhp_x")
+    nets.columns["xs1.xst.xhp_x"] = np.full(TIME.size, 0.3)
     value, source = overdrive(nets, thresholds(), switch, SUPPLY, WINDOW)
     assert value == pytest.approx(SUPPLY - 0.3 - THRESHOLD)
     assert source == pytest.approx(0.3)
@@ -56,8 +56,8 @@ def test_nmos_overdrive_takes_the_lower_channel_net():
 def test_worst_overdrive_in_either_order(ramp):
     nets = headroom.Nets(all_nets())
     nets.columns["s0p"] = ramp
-    nets.columns["xs1.xst.xhp.x"] = ramp + 0.05
-    switch = ("s1", "xrs1", "n", "p2", "s0p", "xs1.xst.xhp.x")
+    nets.columns["xs1.xst.xhp_x"] = ramp + 0.05
+    switch = ("s1", "xrs1", "n", "p2", "s0p", "xs1.xst.xhp_x")
     value, _ = overdrive(nets, thresholds(), switch, SUPPLY, WINDOW)
     assert value == pytest.approx(SUPPLY - ramp[TIME.size // 2:].max() - THRESHOLD)
 
@@ -84,7 +84,7 @@ def test_pmos_overdrive_takes_the_higher_net_and_a_low_gate():
 def test_sink_margin_and_a_sink_that_never_conducts():
     nets = headroom.Nets(all_nets())
     saturation = {replica: (SWEEP, np.full(SWEEP.size, SATURATION)) for replica in SINK_REPLICAS}
-    sink = ("stage_sink", "xrk", "s1p", "xs1.xst.xhp.ks", "p1")
+    sink = ("stage_sink", "xrk", "s1p", "xs1.xst.xhp_ks", "p1")
     value, _ = margin(nets, saturation, sink, SUPPLY, WINDOW)
     assert value == pytest.approx(0.5 - 0.01 - SATURATION)
     nets.columns["p1"] = np.zeros(TIME.size)
