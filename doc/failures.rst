@@ -141,6 +141,8 @@ stage 1. The S/H gain rose from 0.948 to between 0.967 and 0.973.
 With an nfet_01v8 follower the S/H output common mode was 0.39 V at
 ss_cold, and the low side's sink was near the edge of saturation. The
 lvt follower of the stage gives 0.52 V, with the lowest output at 0.28 V.
+Since the references were raised by 0.12 V, the S/H again uses an
+nfet_01v8 follower, with its output common mode at 0.52 to 0.56 V.
 
 16. Converter weights fitted on the first period
 ================================================
@@ -200,7 +202,7 @@ firing past S0's opening left 1.8827, so their kick was not the cause. The
 gain follows the width of S1 (1.866, 1.882 and 1.909 for w=0.42/0.15, 1/0.5
 and 3/0.5), whose channel charge lands on the floating plates in a share
 set by the source resistance. The residue and settling benches now drive
-the stage from the S/H, and the stage was resized (entries 22 and 25).
+the stage from the S/H, and the stage was resized (entry 22).
 
 22. Gain of the drawn stage at ff_hot
 =====================================
@@ -239,13 +241,15 @@ by 1.15 fF, and 0.69 fF at 3 um.
 At ss_cold the gate common mode of a stage rose from 1.29 V to 1.52 V at
 the ends of the input range, and one gate reached 1.87 V at 1.7 V supply,
 while the middle of the range sat where planned (residue and flash
-benches with 150 fF units). The reset pulse empties each capacitor
-through S1 and its reset switch, and at w=1 S1 passes 0.8 V with only
-0.25 V of overdrive, so about half of C2's charge was left after 2 ns. The
-common-mode part of that charge has no other path out and grows with the
-previous residue. S1 is now w=3 and the reset pulse 4 ns, which took the
-rise at 0.46 V of input from 170 mV to 71 mV at ss_cold and the settling
-time there from 9.1 to 13.8 ns.
+benches with 150 fF units, schematic). The reset pulse empties each
+capacitor through S1 and its reset switch, and S1 at w=1 passes 0.8 V
+with only 0.25 V of overdrive there, so about half of C2's charge was
+left after 2 ns. The common-mode part of that charge has no other path
+out and grows with the previous residue. The reset pulse is now 4 ns.
+With S1 at w=3 as well the rise at 0.46 V of input fell from 170 mV to
+71 mV on the schematic, but the wider S1 did not fit the drawn side
+column (DRC at the via3 beside the array), so the stage keeps w=1 and
+the rise is listed as open.
 
 26. Reset pulse that followed the passives
 ==========================================
@@ -295,4 +299,82 @@ aims the held input at a comparator threshold in a second. Vectors made
 in the first run belong to its plot and are gone after reset, so the
 check of the aim failed with an invalid expression. The thresholds now
 pass to the second run as control variables.
+
+32. Hold-switch charge on the floating S/H plates
+=================================================
+
+Each S/H hold switch dumped its channel charge on its bottom plate as it
+opened, while the plates and the gate float until the next track phase.
+The plates rose to 2.0 V in every period, and the gate to 2.3 V after an
+overload (overrange bench). A dummy of half the switch's size on each
+plate, driven by P2, now takes the charge back.
+
+33. PMOS half in the S/H input switch
+=====================================
+
+A 2/0.35 pfet_01v8_lvt in parallel with the S/H input switch held the
+gate 0.11 V lower after an overload, but it cost the third harmonic 5.9
+dB at ss_cold with the 150 fF stage as load (-62.4 against -68.3 dBc). It
+was removed. Doubling the S/H sink instead gave -56.9 dBc and a lowest
+output of 0.21 V at ss_cold, and was not kept either.
+
+34. Headroom read on slewing edges
+==================================
+
+The first headroom post judged every instant of each on-interval and
+read the slew at the start of a phase as an overdrive of 0.026 V and a
+sink margin of -0.12 V at tt. It now judges the second half of each
+on-interval, where the node has settled.
+
+35. Overrange recovery counted on the held sample
+=================================================
+
+The overrange post counted as wrong the sample that the S/H holds while
+the next overload step arrives, and reported 7 samples of recovery at
+ff_hot. That sample is now left out of the count.
+
+36. Top-plate metal read as substrate load
+==========================================
+
+Magic reads met4 over the capm area as met4 over the substrate, which
+put 1.25 fF on each 150 fF unit and 2.5 fF on each gate. Each plate is
+now reached by two 0.8 um met4 straps, about 0.12 fF for both.
+
+37. A wider lower metal does not shield in the extraction
+==========================================================
+
+A 0.8 um met3 band under a met4 run cut the run's load to the substrate
+only from 0.78 to 0.73 fF per 10 um, so a stack-node run under the gate
+only added to C2. The stack-node runs were cut to 0.3 um, and met2
+shields tied to X took B2's load to VSS from 5.6 to 2.9 fF.
+
+38. DAC step mismatch read as nonlinearity
+==========================================
+
+X coupled 0.3 fF more to BA than to BB, because its spine run passed the
+other half's BB plate, and the linearity error of the drawn stage was
+0.13% at ff_hot. The X crossing moved and a trim tab evens the two
+couplings, which gives 0.023%.
+
+39. Latch-up spacing after the spine narrowed
+==============================================
+
+Narrowing the spine left S1X 15.3 um from the nearest p-tap, over
+Magic's latch-up rule. A p-tap now sits beside S1X.
+
+40. Stage nets lost in the extracted netlist
+============================================
+
+The flash, headroom, overrange and startup benches probed nets inside a
+stage half by their schematic path (xst.xhp.g), and failed with "no such
+vector" once the stage was simulated as its flat extraction, which names
+them xst.xhp_g. The benches now use the extracted names.
+
+41. Drawing behind a schematic change
+=====================================
+
+S1 was widened to w=3 in the schematic while the drawing was redrawn
+for the 150 fF units, and LVS then found each S1 at w=1 in the layout.
+At w=3 the drawn side column broke the via3 and capm spacing beside the
+array, so the schematic returned to w=1 (entry 25).
 

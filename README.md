@@ -12,7 +12,8 @@ differential input on two capacitors, stacks them in series to double the
 residue, and buffers it with an NMOS source follower in deep n-well, so the
 gain comes from charge addition and not from an amplifier. A
 SystemVerilog block aligns the decisions and sums them with programmable
-weights into an 8-bit code.
+weights into an 8-bit code. The residue stage is drawn (layout/stage.py),
+and every bench that uses it simulates its extracted netlist.
 
 ## 1. Block diagram
 
@@ -47,75 +48,69 @@ The blocks and their ports are listed in the table below.
 | adc | ip/adc.spice | VINP VINN CLK IBIAS REFP REFN VDD VSS D0..D11 F0..F6 |
 | adc_correct | rtl/adc_correct.sv | clk rst_n d[11:0] f[6:0] w0..w6 wf code[7:0] |
 
-## 2. Results
+## 2. Parts and departures
 
-All figures below come from `signoff run signoff/adc.toml` in the CI run
-(`.ci/run`) on a clean clone, on the schematic (no block is drawn yet), with estimated wire loads and
-MIM bottom-plate parasitics. The model, the flow and the layout are not
-built yet, so their rows are open and listed in `signoff/pending`.
+Each stage holds four 150 fF cap_mim_m3_1 units a half (C1a, C1b and two
+for C2), nfet_01v8_lvt switches for S1, SG, S0 and the bottom-plate
+reset, and an nfet_01v8 follower (W/L 8/0.5) in its own deep n-well with
+its p-well on its source, over a sink of four 4/1 mirror units (80 uA)
+that S3 switches on only while the stage amplifies. REFP and REFN are
+1.67 V and 1.17 V, so the gate common mode lands near the planned 1.30 V
+after the follower's turn-on loss. The S/H uses the same follower device
+at 60 uA over 2 x 100 fF a half.
 
-The table below gives each row of the specification with its figure at
-each corner.
+One departure from the specification's parts list is kept. S4 and the
+four DAC legs of each half are pfet_01v8_lvt, where the list names NMOS
+switches. They pass 1.17 to 1.67 V, the gate common mode of the stack,
+where an nfet_01v8_lvt with its gate at 1.7 V keeps 0.15 V of overdrive
+only up to 0.84 V at ss_cold. The differential input is sampled across the
+capacitors, so the gate common mode equals the references' and no NMOS
+switch can pass it. The design review (finding 17) records the case.
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| Stage gain | 1.8 to 1.97 | 1.893 | 1.901 | 1.884 |
-| Residue linearity (% of FS) | at most 0.1 | 0.053 | 0.040 | 0.053 |
-| Stage settling to 0.1% (ns) | at most 20 | 9.9 | 12.4 | 8.1 |
-| Comparator offset, 3 sigma of 50 samples (mV) | at most 60 | 36.1 | | |
-| Whole-converter SNDR (dB) | at least 45 at tt, 44 elsewhere | 47.4 | 47.3 | 48.9 |
-| Whole-converter SFDR (dB) | none | 54.2 | 56.2 | 56.5 |
-| Power, VDD and IBIAS (mW) | at most 3 at tt | 1.13 | 1.02 | 1.28 |
-| Model SNDR and SFDR, model agreement | | not built | not built | not built |
+## 3. Results
 
-The design review's own bounds are goals of the same run, shown in the
-next table.
+@RESULTS@
 
-| Goal | Bound | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| Stage gain | at least 1.85 | 1.893 | 1.901 | 1.884 |
-| Residue memory (% of FS) | at most 0.1 | 0.0027 | 0.0041 | 0.0053 |
-| Comparator offset, 3 sigma (mV) | at most 30 | 36.1 (open) | | |
-| Start-up drift of the gate common mode (mV) | at most 10 | 0.003 | 0.005 | 7.1 |
-| Gate common mode against 1.30 V (mV) | at most 100 | 128 (open) | 113 (open) | 169 (open) |
-| S/H third harmonic at 9.69 MHz (dBc) | at most -60 | -71.6 | -68.5 | -69.1 |
+## 4. Corners, crossings and mismatch
 
-The whole-converter run converts a 64-point coherent sine at 31/64 of
-20 MS/s and -0.5 dBFS from a 100 ohm differential source, with weights
-derived from the gains and steps that its own block run measures at the
-same corner. Its transient on one thread took the CPU time below, with
-the correction logic running in Icarus through d_cosim.
+Each block's shortest bench ran once at the crossings that the
+specification's ranges allow (ss at 1.7 V and 0 C with low resistance and
+capacitance, ff at 1.7 V and 70 C, ff at 1.9 V and 70 C with high
+resistance and capacitance) by `make crossings`, outside CI. Its table is
+doc/crossings.rst, misses included. The residue bench also runs 10
+fixed-seed mismatch samples at tt in CI, whose spread of gain, step and
+middle DAC level the results give.
 
-| Corner | Transient CPU time (s) | Timepoints |
-|---|---|---|
-| tt | 774 to 834 | 29009 |
-| ss_cold | 796 to 824 | 29034 |
-| ff_hot | 743 to 781 | 28114 |
+@CROSSINGS@
 
-The CPU times come from two CI runs on clean clones, while the other
-benches of each run shared the machine's eight cores. The figures of the
-two runs were otherwise equal.
+## 5. Run time
 
-## 3. Use
+@RUNTIME@
+
+## 6. Use
 
 Two commands do all the set-up on a fresh machine of this project's kind
-(ngspice, Icarus Verilog, the sky130A kit under `$PDK_ROOT` and `signoff`
-installed).
+(ngspice, Icarus Verilog, Magic, Netgen, KLayout, the sky130A kit under
+`$PDK_ROOT` and `signoff` installed, with gdstk from PyPI).
 
 | Command | What it does |
 |---|---|
-| `make adc` | runs the whole converter at tt and prints its SNDR, power and CPU time |
+| `make adc` | draws the stage and runs the whole converter at tt, printing its SNDR, power and CPU time |
 | `make check` | runs the tests and `signoff run` on each configuration in `signoff/` |
 
 Other targets are `make tables` (gm/ID and delay tables under build/),
-`make budget` (the error budget) and `make sim BENCH=residue CORNER=ss_cold`
-(one bench at one corner).
+`make budget` (the error budget), `make layout` (the stage's GDS and the
+picture doc/stage_layout.png), `make crossings` (the crossing runs and
+doc/crossings.rst) and `make sim BENCH=residue CORNER=ss_cold` (one bench
+at one corner).
 
-## 4. Sign-off
+## 7. Sign-off
 
 The project needs the `signoff` tool, which runs every bench at the
 corners of the specification and holds each figure to its limit. Its last
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is listed in `signoff/pending`, which
 CI prints. The limits themselves are the specification's, in
-`signoff/adc.limits.toml`, and are not edited in the project.
+`signoff/adc.limits.toml` (the whole IP) and `signoff/stage.limits.toml`
+(the drawn stage, with DRC, LVS and its gain row on the extraction), and
+are not edited in the project.
