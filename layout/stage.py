@@ -562,6 +562,8 @@ def side(d):
     # buses, from their lowest tap to their line
     for name in BUSES:
         x = bx(name)
+        if name != "VSS" and x not in d.bus_low:
+            continue  # no device taps it
         high = VSS_HIGH if name == "VSS" else max(line_y(side_net(name, 0)), line_y(side_net(name, 1)))
         low = VSS_LOW if name == "VSS" else d.bus_low[x]
         d.box("met3", x - 200, low - 250, x + 200, high + 250)
