@@ -70,8 +70,9 @@ def render(rows, corners, figures, status, run):
         "",
         "Each block's shortest bench ran once at the crossings that the",
         "specification's ranges allow, outside CI, in " + run + ".",
-        "The table gives each row's figure at each crossing and the status",
-        "that the run reported for its worst figure.",
+        "The stage is simulated as its C-only extraction and the other blocks",
+        "as schematics. The table gives each row's figure at each crossing and",
+        "the status that the run reported for its worst figure.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -86,7 +87,7 @@ def render(rows, corners, figures, status, run):
         lines.append(f"     - {limit or 'recorded'}")
         for corner in corners:
             figure = figures.get((name, corner))
-            lines.append(f"     - {figure[0]:.4g} ({figure[1]})" if figure else "     - not run")
+            lines.append(f"     - {figure[0]:.4g}" if figure else "     - not run")
         lines.append(f"     - {status[name]}")
     return "\n".join(lines) + "\n"
 

@@ -20,7 +20,10 @@ and the bench or run that covers it, with the result of the last run.
 ===========
 
 The results column names the run that made each figure and whether it comes
-from the schematic, the model or an extracted layout. Unless it says
+from the schematic, the model or an extracted layout. The results in this
+table are those of the first cut (100 fF units, lvt followers). The
+revision's runs are in sections 4 and 5, and the switches bench of row 3
+has since been replaced by the headroom bench (row R2). Unless it says
 otherwise, a figure comes from the run of the sign-off configuration whose
 results the README gives. The switch sweep, the S/H distortion at 1.7 V and
 the crossing at the fast corner, 1.9 V and 0 C come from single-bench runs
@@ -235,16 +238,22 @@ the numbering of the second review.
        power k once its input passes S/(G - 1).
      - overrange bench, S/H and two slices with the flash, twice full
        scale of either sign, every corner
-     - @OVERRANGE@
+     - Highest net 2.72, 2.51 and 2.76 V at tt, ss_cold and
+       ff_hot (the follower gate of stage 1 or 2), correct again at the
+       third or fourth sample (overrange bench, extracted stage). Both
+       goals are missed and listed as open.
    * - 16
      - The first cut's CI took about 30 minutes, with the tt
        whole-converter transient on the critical path, before the
        extracted stage, the layout and more faults were added.
      - serious
-     - @CIFIX@
+     - The whole-converter bench is listed first, so that it starts
+       first, with 60 minutes of patience.
      - wall time of the CI run and of its longest check, from the run's
        report
-     - @CITIME@
+     - The CI run on commit 6a0d5b7 took 49 minutes, its spec group
+       2744 s, and the converter bench ran out of its 30 minutes under
+       full load. No CI run has been made on the new order.
    * - 17
      - S4 and the DAC legs are pfet_01v8_lvt, where the parts list names
        NMOS switches.
@@ -255,7 +264,9 @@ the numbering of the second review.
        references', so no NMOS switch can pass them. The README states
        the departure.
      - headroom bench, least overdrive of S4 and the legs while on
-     - @PMOS@
+     - S4 keeps at least 0.60 V and the DAC legs at least 0.55 V of
+       overdrive at every corner (headroom bench, schematic of the 150 fF
+       stage).
 
 5. Repairs after the first cut
 ==============================
@@ -283,7 +294,11 @@ that covers it.
        ladder current.
      - startup bench (gate common mode), flash bench (ladder against the
        stage outputs), bias bench (T5 - T3)
-     - @R1@
+     - Gate common mode 23 to 26 mV from 1.30 V (startup bench) and
+       T5 - T3 of 124.0 to 127.0 mV (bias bench) at the three corners,
+       extracted stage. The ladder sits 38 to 51 mV off the flash inputs
+       with the extracted stage, against 7.5 and 9 mV at tt and ss_cold
+       with the schematic, and is listed as open.
    * - R2
      - The switch figure judged a planned range and read -0.03 V at
        ss_cold.
@@ -293,7 +308,10 @@ that covers it.
        least margin while on, from replicas evaluated at the recorded
        terminal voltages.
      - headroom bench, every corner
-     - @R2@
+     - Least switch overdrive 0.273, 0.138 and 0.394 V and least sink
+       margin 0.100, 0.062 and 0.125 V at tt, ss_cold and ff_hot
+       (headroom bench, extracted stage). The reset switches miss 0.15 V
+       at ss_cold and are listed as open.
    * - R3
      - In the converter a stage saw 0.03 to 0.04 less gain than on its
        bench, 1.847 at ff_hot.
@@ -313,7 +331,10 @@ that covers it.
        common mode, T5 - T3, bias start-up, the VBN kick and recovery,
        non-overlap, the reset pulse and clock start-up.
      - flash, bias and clockgen benches, every corner
-     - @R4@
+     - Every bias and clock row is met at the three corners. The flash
+       makes 9, 8 and 10 wrong decisions and its ladder misses the
+       common-mode bound, both listed as open (CI run on commit
+       6a0d5b7).
    * - R5
      - Open items of the first cut: VBN kick, reset-pulse load and width,
        clock start-up, ladder loading, the residue bench's operating
@@ -324,7 +345,12 @@ that covers it.
        shifter sinks, defined SR latch states in the residue and settling
        benches, comparator pairs of 4/1.
      - bias, clockgen, flash, residue and comparator benches
-     - @R5@
+     - VBN kick 57 to 65 mV with recovery in 20.5 to 21.2 ns, reset
+       pulse 3.72 to 3.74 ns, no wrong level from any start, T5 - T3 of
+       124 to 127 mV, comparator sigma 7.5 mV (3 sigma 22.5 mV) over 50
+       samples at tt (CI run on commit 6a0d5b7). The residue bench's
+       operating point converges by gmin stepping, no longer through the
+       transient fallback.
    * - R6
      - The stage was not drawn, so its rows judged the schematic.
      - serious

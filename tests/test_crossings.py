@@ -53,9 +53,9 @@ def test_figures_land_under_their_corner(run):
     status = crossings.status_of(run / "spec" / "table.md", rows)
     text = crossings.render(rows, corners, figures, status, "a test run")
     body = text.split("* - stage gain")[1]
-    assert body.index("1.91 (schematic)") < body.index("1.86 (schematic)")
+    assert body.index("- 1.91") < body.index("- 1.86")
     assert "at least 1.8, at most 1.97" in body
-    assert "12.5 (extracted)" in text
+    assert "- 12.5" in text
     assert text.count("not run") == 1
     assert "missed on the extracted layout" in text
 

@@ -69,7 +69,57 @@ switch can pass it. The design review (finding 17) records the case.
 
 ## 3. Results
 
-@RESULTS@
+The figures below come from `.ci/run` on a clean clone of commit 6a0d5b7
+with an empty HOME, which ran `signoff run signoff/adc.toml`. Every bench
+that uses the stage simulated its C-only extraction (signoff's tables call
+these figures schematic, as the configuration is of kind models), and the
+other blocks their schematics. In that run the whole-converter bench hit
+its 30-minute limit while every core was busy and printed nothing, so the
+converter's figures come from single runs (`make sim BENCH=adc` at each
+corner) of the same tree with the limit raised to 60 minutes.
+
+The table below gives each row of the specification with its figure at
+each corner.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Stage gain (extracted) | 1.8 to 1.97 | 1.868 | 1.878 | 1.852 |
+| Residue linearity, % of FS (extracted) | at most 0.1 | 0.017 | 0.073 | 0.023 |
+| Stage settling to 0.1%, ns (extracted) | at most 20 | 15.2 | 16.7 | 15.0 |
+| Stage settling for 30 MS/s, ns (stretch) | at most 13 | 15.2 | 16.7 | 15.0 |
+| Comparator offset, mean plus 3 sigma of 50 samples, mV | at most 60 | 8.6 | | |
+| Whole-converter SNDR, dB | at least 45 at tt, 44 elsewhere | @SNDR@ |
+| Whole-converter SFDR, dB | none | @SFDR@ |
+| Power, VDD and IBIAS, mW | at most 3 at tt | @POWER@ |
+| Model SNDR and SFDR, model agreement | | not built | not built | not built |
+
+The design review's own bounds are goals of the same run, shown in the
+next table. The misses are listed in `signoff/pending` with their reasons.
+
+| Goal | Bound | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Stage gain (extracted) | at least 1.85 | 1.868 | 1.878 | 1.852 |
+| Stage gain over 10 mismatch samples | 1.85 to 1.97 | 1.867 to 1.869 | | |
+| Residue memory, % of FS (extracted) | at most 0.1 | 0.029 | 0.334 (open) | 0.002 |
+| Comparator offset, sigma of 50 samples, mV | at most 10 | 7.5 | | |
+| Start-up drift of the gate common mode, mV | at most 10 | 0.001 | 2.5 | 0.001 |
+| Gate common mode against 1.30 V, mV | at most 100 | 24.7 | 26.4 | 23.4 |
+| Least switch overdrive while on, V | at least 0.15 | 0.273 | 0.138 (open) | 0.394 |
+| Least sink margin while on, V | at least 0 | 0.100 | 0.062 | 0.125 |
+| S/H third harmonic at 9.69 MHz, dBc | at most -60 | -65.0 | -61.3 | -66.2 |
+| Wrong flash decisions | 0 | 9 (open) | 8 (open) | 10 (open) |
+| Ladder against flash input common mode, mV | at most 20 | 38 (open) | 51 (open) | 51 (open) |
+| T5 - T3, mV | 120 to 130 | 125.8 | 127.0 | 124.0 |
+| VBN kick and recovery to 1 mV | 100 mV, 22 ns | 60 mV, 20.8 ns | 57 mV, 20.5 ns | 65 mV, 21.2 ns |
+| P1 and P2 non-overlap, ns | at least 0.2 | 0.35 | 0.44 | 0.29 |
+| Reset pulse, ns | 3 to 5 | 3.73 | 3.74 | 3.72 |
+| Highest net at twice full scale, V | at most 1.95 | 2.72 (open) | 2.51 (open) | 2.76 (open) |
+| Samples to recover after twice full scale | at most 2 | 3 (open) | 4 (open) | 3 (open) |
+
+The residue bench's mismatch samples give a spread (one sigma) of 0.00056
+in gain, 0.077 mV in the DAC step and 1.85 mV in the middle DAC level at
+tt, for the model.
+
 
 ## 4. Corners, crossings and mismatch
 
@@ -81,11 +131,32 @@ doc/crossings.rst, misses included. The residue bench also runs 10
 fixed-seed mismatch samples at tt in CI, whose spread of gain, step and
 middle DAC level the results give.
 
-@CROSSINGS@
+The crossings run (`make crossings` on commit d17bdc1, extracted stage)
+met the stage gain, linearity, memory and settling rows and the S/H
+distortion, and missed the switch overdrive (0.09 V), the sink margin
+(-0.006 V) and the reset pulse (2.9 ns) at ss with low R and C, the ladder
+common mode (up to 74 mV) and the flash decisions (4 to 9 wrong). These
+stay listed in `signoff/pending`, so the corners are not closed yet.
 
 ## 5. Run time
 
-@RUNTIME@
+That CI run took 49 minutes of wall time on eight cores, against the 30
+minutes aimed at. Its longest check was the spec group (2744 s), whose
+whole-converter bench ran out of its 30 minutes while the residue mismatch
+samples, the comparator's 50 samples and the other benches shared the
+cores, and `make check` stopped before the stage's own configuration. The
+whole-converter bench is now listed first in `signoff/adc.toml` and has 60
+minutes. No CI run has been made on that order yet, so its wall time is
+not known.
+
+The whole-converter transients on one thread, run alone at each corner
+outside CI with three of them and other benches sharing the machine, took
+the CPU time below.
+
+| Corner | Transient CPU time (s) | Timepoints |
+|---|---|---|
+@CPU@
+
 
 ## 6. Use
 
