@@ -322,7 +322,12 @@ that covers it.
        before and after S0 opened, at tt). 150 fF units and an 80 uA
        follower raise the gain, and S1 at w=3 empties C2 in the reset.
      - residue bench, converter block run
-     - @R3@
+     - Residue bench from the S/H: 1.868, 1.878 and 1.852 at tt,
+       ss_cold and ff_hot on the extracted stage. The converter's own
+       block run fits 1.843, 1.844 and 1.839, still under the 1.85 goal
+       after two attempts (150 fF units with an 80 uA follower, then a
+       redrawn gate route), and is listed as open (adc bench, single runs
+       on commit 7c9c356).
    * - R4
      - The flash, clock generator and bias benches had no row, so CI never
        ran them.
@@ -358,4 +363,9 @@ that covers it.
        stage simulates its C-only extraction.
      - DRC, LVS and the residue bench in the stage's own configuration,
        every stage bench in the converter's
-     - @R6@
+     - DRC clean in KLayout and Magic, LVS matched, and gain 1.868,
+       1.878 and 1.852 on the extraction (signoff run of the stage's
+       configuration in the work tree, SIGNOFF PASS). The planted fault
+       that leaves off the followers' body tie fails LVS. The converter
+       on the extracted stage gives 46.9, 46.4 and 48.6 dB (adc bench,
+       single runs).

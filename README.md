@@ -75,8 +75,9 @@ that uses the stage simulated its C-only extraction (signoff's tables call
 these figures schematic, as the configuration is of kind models), and the
 other blocks their schematics. In that run the whole-converter bench hit
 its 30-minute limit while every core was busy and printed nothing, so the
-converter's figures come from single runs (`make sim BENCH=adc` at each
-corner) of the same tree with the limit raised to 60 minutes.
+converter's figures come from single runs (`signoff sim signoff/adc.toml
+adc` at each corner) of commit 7c9c356, which differs from 6a0d5b7 in the
+bench order, the fault, the pending list and the documents.
 
 The table below gives each row of the specification with its figure at
 each corner.
@@ -88,9 +89,9 @@ each corner.
 | Stage settling to 0.1%, ns (extracted) | at most 20 | 15.2 | 16.7 | 15.0 |
 | Stage settling for 30 MS/s, ns (stretch) | at most 13 | 15.2 | 16.7 | 15.0 |
 | Comparator offset, mean plus 3 sigma of 50 samples, mV | at most 60 | 8.6 | | |
-| Whole-converter SNDR, dB | at least 45 at tt, 44 elsewhere | @SNDR@ |
-| Whole-converter SFDR, dB | none | @SFDR@ |
-| Power, VDD and IBIAS, mW | at most 3 at tt | @POWER@ |
+| Whole-converter SNDR, dB | at least 45 at tt, 44 elsewhere | 46.9 | 46.4 | 48.6 |
+| Whole-converter SFDR, dB | none | 52.2 | 54.9 | 56.6 |
+| Power, VDD and IBIAS, mW | at most 3 at tt | 1.46 | 1.30 | 1.64 |
 | Model SNDR and SFDR, model agreement | | not built | not built | not built |
 
 The design review's own bounds are goals of the same run, shown in the
@@ -115,6 +116,11 @@ next table. The misses are listed in `signoff/pending` with their reasons.
 | Reset pulse, ns | 3 to 5 | 3.73 | 3.74 | 3.72 |
 | Highest net at twice full scale, V | at most 1.95 | 2.72 (open) | 2.51 (open) | 2.76 (open) |
 | Samples to recover after twice full scale | at most 2 | 3 (open) | 4 (open) | 3 (open) |
+
+In the converter's own block run the S/H drives stage 1 as on the residue
+bench, and the stage gain it fits for the weights is 1.843, 1.844 and
+1.839 at tt, ss_cold and ff_hot, under the 1.85 that the error budget
+assumes. This is listed as open.
 
 The residue bench's mismatch samples give a spread (one sigma) of 0.00056
 in gain, 0.077 mV in the DAC step and 1.85 mV in the middle DAC level at
@@ -149,14 +155,15 @@ whole-converter bench is now listed first in `signoff/adc.toml` and has 60
 minutes. No CI run has been made on that order yet, so its wall time is
 not known.
 
-The whole-converter transients on one thread, run alone at each corner
-outside CI with three of them and other benches sharing the machine, took
-the CPU time below.
+The whole-converter transients on one thread, run by `signoff sim` at
+each corner outside CI, the three corners at once with other benches
+sharing the machine, took the CPU time below.
 
 | Corner | Transient CPU time (s) | Timepoints |
 |---|---|---|
-@CPU@
-
+| tt | 1059 | 29376 |
+| ss_cold | 1049 | 29612 |
+| ff_hot | 986 | 28137 |
 
 ## 6. Use
 
