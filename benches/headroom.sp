@@ -54,7 +54,7 @@ RINP    sinp      vinp     50
 RINN    sinn      vinn     50
 
 * ---- converter front end
-XSH     vinp vinn s0p s0n p1 p1b p1e p1r p2 p2b vbn refp refn vdd 0 sha
+XSH     vinp vinn s0p s0n p1 p1b p1e p1r p2 p2b p2r vbn refp refn vdd 0 sha
 XS1     s0p s0n s1p s1n p2 p2b p2e p2r p1 p1b ck2 t3 t5 vbn refp refn dh1 dl1 vdd 0 slice
 XS2     s1p s1n s2p s2n p1 p1b p1e p1r p2 p2b ck1 t3 t5 vbn refp refn dh2 dl2 vdd 0 slice
 XF      s2p s2n refp_ls refn_ls ck2 t3 t5 f0 f1 f2 f3 f4 f5 f6 vdd 0 flash

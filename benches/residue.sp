@@ -52,7 +52,7 @@ ESN     sn      cm      stair   0       -0.5
 VCM     cm      0       0.45
 RSP     sp      inp     50
 RSN     sn      inn     50
-XSHA    inp inn vip vin p1 p1b p1e p1r p2 p2b vbn refp refn vdd 0 sha
+XSHA    inp inn vip vin p1 p1b p1e p1r p2 p2b p2r vbn refp refn vdd 0 sha
 
 * ---- stage under test and the next stage as its load
 XDUT    vip vin vop von p2 p2b p2e p2r p1 p1b ck2 t3 t5 vbn refp refn dh dl vdd 0 slice

@@ -52,7 +52,7 @@ CCK1    ck1     0       0.24p
 CCK2    ck2     0       0.4p
 
 * ---- sample-and-hold
-XSH     vinp vinn vop von p1 p1b p1e p1r p2 p2b vbn refp refn vdd 0 sha
+XSH     vinp vinn vop von p1 p1b p1e p1r p2 p2b p2r vbn refp refn vdd 0 sha
 
 * ---- stage 1
 * Stage 1 samples the held output in P2. Its comparators fire after the

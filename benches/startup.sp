@@ -29,7 +29,7 @@ RINN    inn_src   inn      50
 XCLOCK  clk p1 p1b p1e p1r p2 p2b p2e p2r ck1 ck2 vdd 0 clockgen
 XBIAS   ibias refp refn vbn refp_ls refn_ls vdd 0 bias
 XLADDER refp_ls refn_ls t1 t2 t3 t4 t5 t6 t7 0 ladder
-XSHA    inp inn s0p s0n p1 p1b p1e p1r p2 p2b vbn refp refn vdd 0 sha
+XSHA    inp inn s0p s0n p1 p1b p1e p1r p2 p2b p2r vbn refp refn vdd 0 sha
 XS1     s0p s0n s1p s1n p2 p2b p2e p2r p1 p1b ck2 t3 t5 vbn refp refn dh1 dl1 vdd 0 slice
 XS2     s1p s1n s2p s2n p1 p1b p1e p1r p2 p2b ck1 t3 t5 vbn refp refn dh2 dl2 vdd 0 slice
 

@@ -16,7 +16,7 @@ Xbias  IBIAS REFP REFN VBN REFP_LS REFN_LS VDD VSS bias
 *  Sample and hold
 * --------------------------------------------------------------------------
 
-Xsample VINP VINN S0P S0N P1 P1B P1E P1R P2 P2B VBN REFP REFN VDD VSS sha
+Xsample VINP VINN S0P S0N P1 P1B P1E P1R P2 P2B P2R VBN REFP REFN VDD VSS sha
 
 * --------------------------------------------------------------------------
 *  Residue slices (odd sample in P2, even in P1)

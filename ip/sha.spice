@@ -12,7 +12,7 @@
 
 * ---- one half --------------------------------------------------------------
 
-.subckt sha_half IN OUT BA BB P1 P1B P1R P2 P2B VBN REFP REFN VDD VSS
+.subckt sha_half IN OUT BA BB P1 P1B P1R P2 P2B P2R VBN REFP REFN VDD VSS
 
 * capacitors, 100 fF units
 XCA    G     BA    sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07   $ bottom plate to REFP in hold
@@ -47,6 +47,14 @@ XK2    OUT   VBN   KS    VSS   sky130_fd_pr__nfet_01v8      w=4    l=1    ad=1.1
 XK3    OUT   VBN   KS    VSS   sky130_fd_pr__nfet_01v8      w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ mirror unit
 XS3    KS    P2    VSS   VSS   sky130_fd_pr__nfet_01v8      w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 200 ohm, 12 mV at 60 uA
 
+* reset drain
+* Stage 1 resets its plates to this output at the start of hold, and their
+* charge lifted the output by 0.3 V for longer than the pulse, which left
+* its reset switches 0.14 V of overdrive at ss_cold. This switch adds 40
+* to 80 uA for the pulse only, 15 ns before stage 1 samples, so it moves
+* no held value.
+XSD    OUT   P2R   VSS   VSS   sky130_fd_pr__nfet_01v8      w=0.5  l=1    ad=0.145 as=0.145 pd=1.58  ps=1.58   $ 40 uA at 0.3 V, 80 uA at 0.8 V
+
 * ---- estimated parasitics
 CPBA   BA    VSS   2f
 CPBB   BB    VSS   2f
@@ -62,10 +70,10 @@ CDNW   OUT   VDD   5f
 
 * ---- sample-and-hold -------------------------------------------------------
 
-.subckt sha VINP VINN VOP VON P1 P1B P1E P1R P2 P2B VBN REFP REFN VDD VSS
+.subckt sha VINP VINN VOP VON P1 P1B P1E P1R P2 P2B P2R VBN REFP REFN VDD VSS
 
-XHP    VINP  VOP   BAP   BBP   P1 P1B P1R P2 P2B VBN REFP REFN VDD VSS sha_half
-XHN    VINN  VON   BAN   BBN   P1 P1B P1R P2 P2B VBN REFP REFN VDD VSS sha_half
+XHP    VINP  VOP   BAP   BBP   P1 P1B P1R P2 P2B P2R VBN REFP REFN VDD VSS sha_half
+XHN    VINN  VON   BAN   BBN   P1 P1B P1R P2 P2B P2R VBN REFP REFN VDD VSS sha_half
 
 * S0, one per capacitor pair
 XS0A   BAP   S0G   BAN   VSS   sky130_fd_pr__nfet_01v8_lvt  w=0.5  l=0.5  ad=0.145 as=0.145 pd=1.58  ps=1.58   $ as in the stage, small gate edge on the sampled common mode

@@ -37,7 +37,7 @@ The blocks and their ports are listed in the table below.
 
 | Block | File | Ports |
 |---|---|---|
-| sha | ip/sha.spice | VINP VINN VOP VON P1 P1B P1E P1R P2 P2B VBN REFP REFN VDD VSS |
+| sha | ip/sha.spice | VINP VINN VOP VON P1 P1B P1E P1R P2 P2B P2R VBN REFP REFN VDD VSS |
 | stage | ip/stage.spice | VIP VIN VOP VON H HB L LB PS PSB PSE PSR PA PAB VBN REFP REFN VDD VSS |
 | comparator | ip/comparator.spice | INP INN RP RN CK Q QB D VDD VSS |
 | ladder | ip/ladder.spice | TOP BOT T1..T7 VSS |
