@@ -30,11 +30,10 @@ XC2B   G     B2    sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
 
 * sampling switches
 * S1 also carries the reset of each top plate. At ss_cold it passes 0.8 V
-* with 0.25 V of overdrive, so part of C2's charge outlives the reset
-* pulse and the gate common mode rises at full scale. w=3 halved that
-* rise on the schematic, but the drawing holds w=1 for now.
-XS1X   IN    PS    X     VSS   sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ 3.4 kohm x 300 fF, 1 ns
-XS1G   IN    PS    G     VSS   sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ same as S1X
+* with 0.25 V of overdrive, and at w=1 part of C2's charge outlived the
+* reset pulse, so the gate common mode rose at full scale.
+XS1X   IN    PS    X     VSS   sky130_fd_pr__nfet_01v8_lvt  w=3    l=0.5  ad=0.87  as=0.87  pd=6.58  ps=6.58   $ empties the top plates in the 4 ns reset at ss_cold
+XS1G   IN    PS    G     VSS   sky130_fd_pr__nfet_01v8_lvt  w=3    l=0.5  ad=0.87  as=0.87  pd=6.58  ps=6.58   $ same as S1X
 XSG    G     PS    OUT   VSS   sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42   $ minimum, only 5 fF at OUT
 
 * bottom-plate reset

@@ -23,8 +23,8 @@ from pathlib import Path
 import gdstk
 
 # ---- device sizes, W and L in um, as in the stage schematic
-S1X = (1.0, 0.5)
-S1G = (1.0, 0.5)
+S1X = (3.0, 0.5)
+S1G = (3.0, 0.5)
 SG = (0.42, 0.5)
 RA = (3.0, 0.5)
 RB = (3.0, 0.5)
@@ -443,12 +443,14 @@ def side(d):
 
     # G of the own half: one met1 run over the drains of S1G and SG down to
     # XF's gate, where it crosses the well ring once, and a met4 landing
-    # from the r1 plate
-    s1g, sg = mid("S1G", "right"), mid("SG", "right")
+    # from the r1 plate on S1G's drain, the run's top
+    s1g = mid("S1G", "right")
     xf_gate = mid("XF", "gate")
     g_x = s1g[0]
     d.wire("met1", [(g_x, s1g[1]), (g_x, xf_gate[1]), (xf_gate[0], xf_gate[1])])
-    g_land = sg[1] + 100
+    g_land = s1g[1]
+    if not ROW["r1"] + STRAP_IN <= g_land <= ROW["r1"] + CAP_L - STRAP_IN:
+        raise ValueError("the G landing misses the r1 plate")
     strap(d, -(OUTER - STRAP_IN), g_land)
     d.box("met4", g_x, g_land - 150, -(OUTER - STRAP_IN), g_land + 150)
     d.via(g_x, g_land, "met1", "met4")
