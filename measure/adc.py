@@ -114,7 +114,7 @@ Rinn inn_src inn 50
 Xclock clk P1 P1B P1E P1R P2 P2B P2E P2R CK1 CK2 vdd 0 clockgen
 Xbias  ibias refp refn vbn refp_ls refn_ls vdd 0 bias
 Xflash s2p s2n refp_ls refn_ls CK2 t3 t5 f0 f1 f2 f3 f4 f5 f6 vdd 0 flash
-Xsample inp inn s0p s0n P1 P1B P1E P1R P2 P2B vbn refp refn vdd 0 sha
+Xsample inp inn s0p s0n P1 P1B P1E P1R P2 P2B P2R vbn refp refn vdd 0 sha
 Xslice1 s0p s0n s1p s1n P2 P2B P2E P2R P1 P1B CK2 t3 t5 vbn refp refn dh dl vdd 0 slice
 Xslice2 s1p s1n s2p s2n P1 P1B P1E P1R P2 P2B CK1 t3 t5 vbn refp refn dh2 dl2 vdd 0 slice
 
