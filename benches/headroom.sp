@@ -75,7 +75,7 @@ VRDN    rdn       rs       10m
 VRDP    rs        rdp      10m
 VKG     kg        0        0.6
 VKD     kd        0        0.5
-XRS1    rdn  vdd  rs  0    sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XRS1    rdn  vdd  rs  0    sky130_fd_pr__nfet_01v8_lvt  w=3    l=0.5  ad=0.87  as=0.87  pd=6.58  ps=6.58
 XRSG    rdn  vdd  rs  0    sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42
 XRRST   rdn  vdd  rs  0    sky130_fd_pr__nfet_01v8_lvt  w=3    l=0.5  ad=0.87  as=0.87  pd=6.58  ps=6.58
 XRR2    rdn  vdd  rs  0    sky130_fd_pr__nfet_01v8_lvt  w=6    l=0.5  ad=1.74  as=1.74  pd=12.58 ps=12.58
