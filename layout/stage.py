@@ -242,7 +242,7 @@ PITCH = CAP_L + 1500          # row pitch; bottom plates 1.22 um apart
 GAP_G = 4000                  # r2 to r1, where the halves' runs cross
 B2_RUN = 300                  # met3 width of a B2 run under its G run
 X_RUN = 2400                  # the X runs down the spine, on met2
-CANCEL = 700                  # X stub beside the other input's finger, set on the residue bench's memory
+CANCEL = 4700                 # X stub beside the other input's finger, set on the residue bench's memory
 TRIM = 1600                   # DAC plate tab under the other half's X link, set on the extracted steps
 # Rows from the bottom. The left column holds, from r0 down, X and BA of P,
 # G and B2 of P, G and B2 of N, X and BB of N; the right column is its
@@ -434,8 +434,9 @@ def side(d):
     # Input feedthrough cancel: the switches' terminals couple the own input
     # into X, G and B2. A met4 finger of the other input runs beside X's
     # landing and a stub of it. The stub is sized on the residue bench, so
-    # that the memory left with the feedthrough stays near zero at tt and
-    # ff_hot; it cancels about two thirds of the wiring's own feedthrough.
+    # that the memory left with the feedthrough stays near zero. Each um of
+    # stub adds 0.1 fF from the other input and takes 0.26 mV/V off the
+    # feedthrough; 4 um of it offset S1's overlap at w=3.
     d.box("met4", LANE_TOP - CANCEL, x_land - 150, LANE_TOP, x_land + 150)
     finger_y = x_land + 650
     d.via(bus_x("IN_OTHER"), finger_y, "met3", "met4")
