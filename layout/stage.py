@@ -435,8 +435,9 @@ def side(d):
     # into X, G and B2. A met4 finger of the other input runs beside X's
     # landing and a stub of it. The stub is sized on the residue bench, so
     # that the memory left with the feedthrough stays near zero. Each um of
-    # stub adds 0.1 fF from the other input and takes 0.26 mV/V off the
-    # feedthrough; 4 um of it offset S1's overlap at w=3.
+    # stub adds 0.1 fF from the other input and takes 0.26 mV of residue
+    # per volt of the next input off the feedthrough. Its last 4 um offset
+    # the overlap that S1 gained at w=3.
     d.box("met4", LANE_TOP - CANCEL, x_land - 150, LANE_TOP, x_land + 150)
     finger_y = x_land + 650
     d.via(bus_x("IN_OTHER"), finger_y, "met3", "met4")
