@@ -22,20 +22,24 @@ XB      ibias   refp    refn    vbn     top     bot     vdd     0       bias
 XL      top     bot     t1 t2 t3 t4 t5 t6 t7    0       ladder
 
 * ---- stage output equivalent
-* The followers of a stage at 60 uA drive the inputs through their 50 ohm
-* gate sources, loaded by the next stage's 400 fF of capacitors.
-VGP     sgp     0       1.3
-VGN     sgn     0       1.3
+* The followers of a stage at 80 uA drive the inputs through their 50 ohm
+* gate sources, loaded by the next stage's 400 fF of capacitors. The gates
+* sit at 1.345 V, the stage's gate common mode in the flash bench at tt,
+* so the inputs share the common mode of the taps as in the converter.
+VGP     sgp     0       1.345
+VGN     sgn     0       1.345
 RGP     sgp     gp      50
 RGN     sgn     gn      50
-XOP     vdd     gp      inp     inp     sky130_fd_pr__nfet_01v8  w=6  l=0.5  ad=1.74  as=1.74  pd=12.58  ps=12.58
-XON     vdd     gn      inn     inn     sky130_fd_pr__nfet_01v8  w=6  l=0.5  ad=1.74  as=1.74  pd=12.58  ps=12.58
+XOP     vdd     gp      inp     inp     sky130_fd_pr__nfet_01v8  w=8  l=0.5  ad=2.32  as=2.32  pd=16.58  ps=16.58
+XON     vdd     gn      inn     inn     sky130_fd_pr__nfet_01v8  w=8  l=0.5  ad=2.32  as=2.32  pd=16.58  ps=16.58
 XSOP1   inp     vbn     0       0       sky130_fd_pr__nfet_01v8  w=4  l=1    ad=1.16  as=1.16  pd=8.58   ps=8.58
 XSOP2   inp     vbn     0       0       sky130_fd_pr__nfet_01v8  w=4  l=1    ad=1.16  as=1.16  pd=8.58   ps=8.58
 XSOP3   inp     vbn     0       0       sky130_fd_pr__nfet_01v8  w=4  l=1    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XSOP4   inp     vbn     0       0       sky130_fd_pr__nfet_01v8  w=4  l=1    ad=1.16  as=1.16  pd=8.58   ps=8.58
 XSON1   inn     vbn     0       0       sky130_fd_pr__nfet_01v8  w=4  l=1    ad=1.16  as=1.16  pd=8.58   ps=8.58
 XSON2   inn     vbn     0       0       sky130_fd_pr__nfet_01v8  w=4  l=1    ad=1.16  as=1.16  pd=8.58   ps=8.58
 XSON3   inn     vbn     0       0       sky130_fd_pr__nfet_01v8  w=4  l=1    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XSON4   inn     vbn     0       0       sky130_fd_pr__nfet_01v8  w=4  l=1    ad=1.16  as=1.16  pd=8.58   ps=8.58
 XCOP    inp     0       sky130_fd_pr__cap_mim_m3_1  w=14.14  l=14.14
 XCON    inn     0       sky130_fd_pr__cap_mim_m3_1  w=14.14  l=14.14
 
@@ -87,6 +91,8 @@ CDL     dl      0       10f
 * step, alike for every sample, so the search and the decision runs share
 * one 10 ps step. The post script checks the bracket and the log.
 .control
+* gate common mode, as VGP and VGN
+let gate = 1.345
 set wr_singlescale
 shell rm -f search.txt decide_high.txt decide_low.txt
 save v(ck2) v(q) v(qb) v(inp) v(inn) v(t5) v(t3)
@@ -108,8 +114,8 @@ while step lt steps
       let x = (low + high)/2
     end
   end
-  alter vgp dc = 1.3 + x/2
-  alter vgn dc = 1.3 - x/2
+  alter vgp dc = gate + x/2
+  alter vgn dc = gate - x/2
   tran 10p 3n
   let vinp = -10
   let vinn = -10
@@ -145,8 +151,8 @@ end
 * 0.2 mV past the trip point either way, the slowest case of the stages
 let gain = (vin_high - vin_low)/span
 let x = (low + high)/2 + 0.2m/gain
-alter vgp dc = 1.3 + x/2
-alter vgn dc = 1.3 - x/2
+alter vgp dc = gate + x/2
+alter vgn dc = gate - x/2
 tran 10p 4n
 wrdata decide_high.txt v(ck2) v(q) v(qb)
 * kick, the largest move of an input and of tap T5 after CLK rises
@@ -178,8 +184,8 @@ echo "kick_mv = $&kick"
 echo "tap_kick_mv = $&tap_kick"
 destroy all
 let x = (low + high)/2 - 0.2m/gain
-alter vgp dc = 1.3 + x/2
-alter vgn dc = 1.3 - x/2
+alter vgp dc = gate + x/2
+alter vgn dc = gate - x/2
 tran 10p 4n
 wrdata decide_low.txt v(ck2) v(q) v(qb)
 quit 0

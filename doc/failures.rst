@@ -378,3 +378,63 @@ for the 150 fF units, and LVS then found each S1 at w=1 in the layout.
 At w=3 the drawn side column broke the via3 and capm spacing beside the
 array, so the schematic returned to w=1 (entry 25).
 
+
+42. Gate landing off the plate with a wider S1
+===============================================
+
+The side column is stacked from the top down, and G's met4 landing sat
+0.1 um above SG's drain. With S1X and S1G at w=3 everything below them
+moved down 4 um, and the landing's strap crossed the lower capm edge of
+the plate beside it, which KLayout and Magic flagged as via3 against capm
+(the failure of entry 41). G now lands at S1G's drain, the top of its met1
+run, which stays on the plate, and the script stops if the landing leaves
+it. The drawing holds S1 at w=3 and passes DRC and LVS.
+
+43. Input feedthrough of the wider S1
+=====================================
+
+At w=3 each S1 gained about 0.5 fF of overlap from its input to X and to
+G. The next input, which moves while the stage amplifies, then read as
+-0.078%, -0.071% and -0.070% of residue memory at tt, ss_cold and ff_hot
+on the extracted stage. Each um of the X cancel stub adds 0.1 fF from the
+other input, and the stub went from 0.7 to 4.7 um, which gives 0.004%,
+0.005% and 0.016%.
+
+44. Headroom replica behind the switch width
+============================================
+
+The headroom bench's S1 threshold replica stayed at w=1 when S1 went to
+w=3, so the post stopped on its size check and two tests failed. The
+replica now follows S1.
+
+45. Plate charge on the S/H output at the start of hold
+=======================================================
+
+Stage 1 resets its plates to the S/H output at the start of hold, and the
+charge that they bring from the DAC levels lifted that output by about
+0.3 V for longer than the 4 ns pulse. The 60 uA sink took it away too
+slowly, and the reset switches kept only 0.138 V of overdrive at ss_cold
+(headroom bench). A 0.5/1 NMOS driven by stage 1's reset pulse now drains
+40 to 80 uA from each S/H output during the pulse only. Four switched
+mirror units gave much the same, but a plain switch loads no bias line.
+
+46. Top plates that outlive the reset after an overload
+=======================================================
+
+At twice full scale a stage's gate ends its amplify phase near 2 V, and
+S1 must bring it down to an input near 1 V within the reset pulse. With
+0.25 V of overdrive at w=1 it could not, so each overloaded period left
+charge on C2, the stack node drifted down and the gates climbed to 2.7 V
+(overrange bench, tt). With S1 at w=3 the converter is correct again at
+the second sample. A PMOS half on S1 stopped the climb (2.40 V on the
+schematic at tt) but was not drawn, since the peak still misses 1.95 V
+with it.
+
+47. Output clamp that leaks at full scale
+=========================================
+
+Anti-parallel nfet_01v8 diodes (20/0.5) across the S/H and slice outputs
+held the S/H output at 0.73 V differential at twice full scale, but the
+gates still reached 2.38 V. Scaled from an I-V sweep of a 1/1 device, the
+clamp would draw about 1.3 uA at ff_hot at 0.5 V differential, over 1 mV
+at the S/H output at the full-scale peaks. It was not kept.
