@@ -21,12 +21,12 @@ XCVBN  VBN   VSS  sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8       $ 0.5 pF
 
 * ---- level shifters ------------------------------------------------------
 * Each shifter drops its reference by one stage follower Vgs plus the
-* 85 to 120 mV that a stage gate loses at follower turn-on, so the ladder
-* taps share the stage outputs' common mode. A long device at W/L = 4 has
-* that drop with the extracted stage. It puts the middle tap within 11 mV
-* of the mean flash input at every corner in the flash bench, where W/L = 3
-* left it 38 to 51 mV low and a copy of the stage follower at its own
-* density left it 47 to 78 mV high. Both sit in deep n-well with the p-well
+* 130 to 160 mV that a stage gate loses at follower turn-on, so the ladder
+* taps share the stage outputs' common mode. A long device at W/L = 2.5
+* has that drop with the extracted stage. It puts the middle tap within
+* 10 mV of the mean flash input at every corner in the flash bench. W/L = 4
+* suited the stage with S1 at w=1, whose gates lost 70 mV less, and W/L = 3
+* left the first extraction 38 to 51 mV low. Both sit in deep n-well with the p-well
 * on the source. The p-well to deep n-well diode is left out of the
 * schematic. The kit's pw2dn model adds a false current of about 2 uA to a
 * follower source in ngspice (sidewall term in transient, area term at the
@@ -38,12 +38,12 @@ XCVBN  VBN   VSS  sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8       $ 0.5 pF
 * that the unequal drain voltages of followers and sinks would otherwise
 * take from the span. Equal 40 uA sinks gave a span of 0.46 V.
 
-XFP    VDD   REFP REFP_LS REFP_LS sky130_fd_pr__nfet_01v8 w=8 l=2     $ shift of Vgs plus turn-on loss
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
+XFP    VDD   REFP REFP_LS REFP_LS sky130_fd_pr__nfet_01v8 w=5 l=2     $ shift of Vgs plus turn-on loss
++ ad=1.45 as=1.45 pd=10.58 ps=10.58
 XSP    REFP_LS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6.5 l=1        $ 32.5 uA, 1.625 mirror units
 + ad=1.885 as=1.885 pd=13.58 ps=13.58
-XFN    VDD   REFN REFN_LS REFN_LS sky130_fd_pr__nfet_01v8 w=8 l=2     $ as XFP
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
+XFN    VDD   REFN REFN_LS REFN_LS sky130_fd_pr__nfet_01v8 w=5 l=2     $ as XFP
++ ad=1.45 as=1.45 pd=10.58 ps=10.58
 XSN    REFN_LS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=9.5 l=1        $ 47.5 uA, 2.375 mirror units
 + ad=2.755 as=2.755 pd=19.58 ps=19.58
 .ends bias
