@@ -369,3 +369,94 @@ that covers it.
        that leaves off the followers' body tie fails LVS. The converter
        on the extracted stage gives 46.9, 46.4 and 48.6 dB (adc bench,
        single runs).
+   * - R7
+     - The reset switches of stage 1 kept 0.138 V of overdrive at ss_cold,
+       under the 0.15 V goal, while stage 1's plates lifted the S/H output
+       at the start of hold.
+     - moderate
+     - A 0.5/1 NMOS on each S/H output, driven by stage 1's reset pulse,
+       drains 40 to 80 uA for the pulse only.
+     - headroom bench at ss_cold, sha bench at ss_cold and ff_hot
+     - Least switch overdrive 0.230 V and sink margin 0.069 V at ss_cold
+       (headroom bench, single run, extracted stage at S1 w=3). Third
+       harmonic -61.8 and -66.4 dBc at ss_cold and ff_hot (sha bench,
+       single runs with the stage at S1 w=1 as load).
+   * - R8
+     - S1 at w=1 left part of C2's charge after the reset at ss_cold,
+       which gave 0.334% of residue memory there, lifted the gate common
+       mode at full scale, kept the converter's stage gain under 1.85 and
+       let the gates climb over an overload.
+     - serious
+     - S1 at w=3 in the schematic and the drawing. The side column is
+       restacked so the gate lands at S1G's drain, and the X cancel stub
+       grows to 4.7 um for the wider S1's input feedthrough.
+     - stage configuration (DRC, LVS, gain), residue, settling, startup,
+       overrange and adc benches
+     - Stage configuration SIGNOFF PASS in a work tree. Residue gain
+       1.884, 1.901 and 1.868, linearity 0.058%, 0.014% and 0.080%,
+       memory 0.004%, 0.005% and 0.017% at tt, ss_cold and ff_hot.
+       Settling 14.0 ns at ss_cold, start-up drift 4.8 mV. Recovery after
+       twice full scale in 2 samples at every corner (overrange bench).
+       The converter's block run fits a stage gain of 1.871 at tt
+       (adc bench). All single runs on the extracted stage.
+   * - R9
+     - The flash made 8 to 10 wrong outer decisions, whose thresholds moved
+       1.24 mV for each mV between the input and tap common modes, and the
+       ladder sat 38 to 51 mV off the flash inputs.
+     - serious
+     - The flash comparator has a 15.7 kohm source resistor on each pair
+       device and a wider tail switch. The level-shifter followers are
+       W/L 5/2, sized for the extracted stage at S1 w=3.
+     - flash and bias benches, every corner
+     - No wrong decision at tt, ss_cold and ff_hot, ladder within 1.9, 3.3
+       and 10.1 mV of the flash inputs, T5 - T3 of 125.5 to 126.8 mV
+       (single runs, extracted stage). A bench outside the project's
+       files, run once at tt, gave the flash comparator 0.06 mV of
+       threshold shift for each mV of common mode and an offset sigma of
+       10.4 mV over 112 comparators.
+   * - R10
+     - The comparator bench's stand-in followers ran at 60 uA from a
+       1.3 V gate, 65 mV below the taps once the ladder moved, and one of
+       50 samples failed its decision check.
+     - moderate
+     - The stand-in is the stage's follower, 8/0.5 at 80 uA, from the
+       1.27 V gate common mode that the flash bench shows at tt.
+     - comparator bench, 50 samples at tt
+     - COMPARATOR_RESULT
+
+6. Open items and their attempts
+================================
+
+A goal that stays missed after three recorded attempts stays listed in
+signoff/pending with its best figure. The table below gives each such item
+with its attempts and the analysis that leaves it open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 22 22 20
+
+   * - Item
+     - Attempt 1
+     - Attempt 2
+     - Attempt 3
+     - Analysis and best figure
+   * - Highest net at twice full scale, at most 1.95 V (overrange bench)
+     - Anti-parallel nfet_01v8 diodes (20/0.5) across the S/H and slice
+       outputs held the S/H output at 0.73 V differential, but the gates
+       climbed to 2.38 V as charge stayed on C2 (extracted stage, tt).
+       Not kept, as it leaks about 1.3 uA at ff_hot at full scale.
+     - S1 at w=3 stops the charge building up over the overload and gives
+       recovery in 2 samples, but the gates reach 2.80, 2.55 and 2.76 V at
+       tt, ss_cold and ff_hot (extracted stage), and 2.53 V with the clamp
+       (schematic stage, tt).
+     - A pfet_01v8_lvt half (1/0.35) on each S1 empties the top plates
+       from above VDD, 2.40 V without the clamp and 2.06 V with it
+       (schematic stage, tt). Not drawn, as it still misses.
+     - A stage gate reaches REFN plus twice the sampled excursion. At
+       twice full scale the S/H delivers 0.94 V differential, so a gate
+       passes 1.95 V unless something bounds the S/H output under about
+       0.81 V, against 0.48 V at full scale. A diode clamp with that
+       window leaks at full scale at ff_hot and needs 80 uA at the clamp
+       point at ss_cold. The bound belongs before the S/H (the receiver's
+       limiter) or to a clamp on a rail derived from the references.
+       Best figure 2.06 V (schematic, tt, neither change kept).

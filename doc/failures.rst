@@ -438,3 +438,39 @@ held the S/H output at 0.73 V differential at twice full scale, but the
 gates still reached 2.38 V. Scaled from an I-V sweep of a 1/1 device, the
 clamp would draw about 1.3 uA at ff_hot at 0.5 V differential, over 1 mV
 at the S/H output at the full-scale peaks. It was not kept.
+
+48. Ladder below the extracted stage's outputs
+==============================================
+
+The level-shifter followers of W/L 6/2 had been sized on the schematic
+stage. With the extracted stage the ladder's middle tap sat 38, 51 and 51
+mV below the mean flash input common mode at tt, ss_cold and ff_hot (flash
+bench). Followers of W/L 8/2 centred it on the stage at S1 w=1, and once
+S1 went to w=3 the stage gates lost another 70 mV at turn-on, which left
+the ladder 83 mV high at tt. Followers of W/L 5/2 now hold the difference
+to 1.9, 3.3 and 10.1 mV.
+
+49. Outer flash thresholds moved by the common mode
+===================================================
+
+At the outer taps both pairs of a flash comparator compared about 375 mV,
+where the two devices of a pair differ in transconductance, so the trip
+point moved 1.24 mV for each mV between the input and tap common modes
+(tt). The last stage's output common mode rose by up to 160 mV at full
+scale at ss_cold with S1 at w=1, and 9, 8 and 10 outer decisions were
+wrong at tt, ss_cold and ff_hot. Centring the ladder alone still left 6
+wrong at ss_cold. The flash comparators now have a 15.7 kohm source
+resistor on each pair device, which holds the shift to 0.06, 0.2 and 0.04
+mV/mV, and the flash bench shows no wrong decision at any corner. Their
+offset sigma rose from 7.8 to 10.4 mV, because each pair device's
+threshold mismatch now reaches the offset in full.
+
+50. Comparator bench behind the ladder
+======================================
+
+The comparator bench drove its inputs from stand-in followers at 60 uA
+with 1.3 V gates. Once the ladder moved, those inputs sat 65 mV below the
+taps, and one of 50 samples failed the decision check at the bisected
+trip, which would have left the offset row unmeasured. The stand-in is now
+the stage's own follower at 80 uA, with its gates at the stage's gate
+common mode from the flash bench.
