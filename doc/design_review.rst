@@ -397,8 +397,9 @@ that covers it.
        memory 0.004%, 0.005% and 0.017% at tt, ss_cold and ff_hot.
        Settling 14.0 ns at ss_cold, start-up drift 4.8 mV. Recovery after
        twice full scale in 2 samples at every corner (overrange bench).
-       The converter's block run fits a stage gain of 1.871 at tt
-       (adc bench). All single runs on the extracted stage.
+       The converter's block run fits a stage gain of 1.871 and 1.878 at
+       tt and ss_cold, and the converter gives 47.0 and 48.5 dB there (adc
+       bench). All single runs on the extracted stage.
    * - R9
      - The flash made 8 to 10 wrong outer decisions, whose thresholds moved
        1.24 mV for each mV between the input and tap common modes, and the
@@ -420,9 +421,12 @@ that covers it.
        50 samples failed its decision check.
      - moderate
      - The stand-in is the stage's follower, 8/0.5 at 80 uA, from the
-       1.27 V gate common mode that the flash bench shows at tt.
+       1.27 V gate common mode that the flash bench shows at tt. With the
+       lower ladder the pairs of 4/1 gave a sigma of 10.0 mV, so they are
+       6/1.
      - comparator bench, 50 samples at tt
-     - COMPARATOR_RESULT
+     - Offset sigma 8.75 mV and 3-sigma figure 9.97 mV, decision in 1.57
+       to 1.70 ns, input kick 22 to 24 mV (single run).
 
 6. Open items and their attempts
 ================================
