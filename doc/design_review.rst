@@ -240,8 +240,9 @@ the numbering of the second review.
        scale of either sign, every corner
      - Highest net 2.72, 2.51 and 2.76 V at tt, ss_cold and
        ff_hot (the follower gate of stage 1 or 2), correct again at the
-       third or fourth sample (overrange bench, extracted stage). Both
-       goals are missed and listed as open.
+       third or fourth sample (overrange bench, extracted stage). S1 at
+       w=3 (R8) brings the recovery to 2 samples at every corner. The peak
+       stays open after three attempts (section 6).
    * - 16
      - The first cut's CI took about 30 minutes, with the tt
        whole-converter transient on the critical path, before the
@@ -296,9 +297,10 @@ that covers it.
        stage outputs), bias bench (T5 - T3)
      - Gate common mode 23 to 26 mV from 1.30 V (startup bench) and
        T5 - T3 of 124.0 to 127.0 mV (bias bench) at the three corners,
-       extracted stage. The ladder sits 38 to 51 mV off the flash inputs
+       extracted stage. The ladder sat 38 to 51 mV off the flash inputs
        with the extracted stage, against 7.5 and 9 mV at tt and ss_cold
-       with the schematic, and is listed as open.
+       with the schematic. With S1 at w=3 it sits 29 to 35 mV off and is
+       listed as open (section 6).
    * - R2
      - The switch figure judged a planned range and read -0.03 V at
        ss_cold.
@@ -310,8 +312,8 @@ that covers it.
      - headroom bench, every corner
      - Least switch overdrive 0.273, 0.138 and 0.394 V and least sink
        margin 0.100, 0.062 and 0.125 V at tt, ss_cold and ff_hot
-       (headroom bench, extracted stage). The reset switches miss 0.15 V
-       at ss_cold and are listed as open.
+       (headroom bench, extracted stage). The reset switches missed 0.15 V
+       at ss_cold (mended by R7).
    * - R3
      - In the converter a stage saw 0.03 to 0.04 less gain than on its
        bench, 1.847 at ff_hot.
@@ -326,8 +328,8 @@ that covers it.
        ss_cold and ff_hot on the extracted stage. The converter's own
        block run fits 1.843, 1.844 and 1.839, still under the 1.85 goal
        after two attempts (150 fF units with an 80 uA follower, then a
-       redrawn gate route), and is listed as open (adc bench, single runs
-       on commit 7c9c356).
+       redrawn gate route) on commit 7c9c356 (adc bench, single runs).
+       The third attempt, S1 at w=3 (R8), meets it.
    * - R4
      - The flash, clock generator and bias benches had no row, so CI never
        ran them.
@@ -337,9 +339,9 @@ that covers it.
        non-overlap, the reset pulse and clock start-up.
      - flash, bias and clockgen benches, every corner
      - Every bias and clock row is met at the three corners. The flash
-       makes 9, 8 and 10 wrong decisions and its ladder misses the
-       common-mode bound, both listed as open (CI run on commit
-       6a0d5b7).
+       made 9, 8 and 10 wrong decisions and its ladder missed the
+       common-mode bound (CI run on commit 6a0d5b7). R9 mends the
+       decisions, and the common mode stays open.
    * - R5
      - Open items of the first cut: VBN kick, reset-pulse load and width,
        clock start-up, ladder loading, the residue bench's operating
@@ -406,12 +408,12 @@ that covers it.
        ladder sat 38 to 51 mV off the flash inputs.
      - serious
      - The flash comparator has a 15.7 kohm source resistor on each pair
-       device and a wider tail switch. The level-shifter followers are
-       W/L 5/2, sized for the extracted stage at S1 w=3.
+       device and a wider tail switch, so its outer thresholds hold when
+       the input and tap common modes differ.
      - flash and bias benches, every corner
-     - No wrong decision at tt, ss_cold and ff_hot, ladder within 1.9, 3.3
-       and 10.1 mV of the flash inputs, T5 - T3 of 125.5 to 126.8 mV
-       (single runs, extracted stage). A bench outside the project's
+     - No wrong decision at tt, ss_cold and ff_hot (single runs, extracted
+       stage). The ladder sits 29 to 35 mV above the flash inputs with the
+       level shifters at W/L 6/2 and stays listed as open (section 6). A bench outside the project's
        files, run once at tt, gave the flash comparator 0.06 mV of
        threshold shift for each mV of common mode and an offset sigma of
        10.4 mV over 112 comparators.
@@ -420,13 +422,14 @@ that covers it.
        1.3 V gate, 65 mV below the taps once the ladder moved, and one of
        50 samples failed its decision check.
      - moderate
-     - The stand-in is the stage's follower, 8/0.5 at 80 uA, from the
-       1.27 V gate common mode that the flash bench shows at tt. With the
-       lower ladder the pairs of 4/1 gave a sigma of 10.0 mV, so they are
-       6/1.
+     - The stand-in is the stage's follower, 8/0.5 at 80 uA, with its
+       gates at 1.30 V, where its outputs share the taps' common mode.
+       Pairs of 6/1 gave 8.5 mV of sigma but, with the ladder lowered for
+       a while, moved a decision of the start-up bench near its input
+       (doc/failures.rst, entry 51), so the pairs stay 4/1.
      - comparator bench, 50 samples at tt
-     - Offset sigma 8.75 mV and 3-sigma figure 9.97 mV, decision in 1.57
-       to 1.70 ns, input kick 22 to 24 mV (single run).
+     - Offset sigma 9.72 mV and 3-sigma figure 12.5 mV (single run with
+       the final design).
 
 6. Open items and their attempts
 ================================
@@ -464,3 +467,17 @@ with its attempts and the analysis that leaves it open.
        point at ss_cold. The bound belongs before the S/H (the receiver's
        limiter) or to a clamp on a rail derived from the references.
        Best figure 2.06 V (schematic, tt, neither change kept).
+   * - Ladder against the flash inputs' common mode, at most 20 mV (flash
+       bench)
+     - Level shifters of W/L 8/2 centred the ladder within 11 mV on the
+       stage at S1 w=1.
+     - Level shifters of W/L 5/2 centred it within 1.6 to 9.7 mV on the
+       stage at S1 w=3 (CI run on commit 3c5f78e), but moved stage 1's
+       decision near the start-up bench's input, which read 20.5 mV of
+       drift at ff_hot.
+     - not made
+     - With shifters of W/L 6/2 the ladder sits 29 to 35 mV high. The
+       degenerated flash comparators decide correctly at every corner
+       either way, so the miss costs no decision. A third attempt would
+       centre the ladder and give the stage comparators a start-up case
+       away from their thresholds together.

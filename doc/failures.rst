@@ -447,8 +447,8 @@ stage. With the extracted stage the ladder's middle tap sat 38, 51 and 51
 mV below the mean flash input common mode at tt, ss_cold and ff_hot (flash
 bench). Followers of W/L 8/2 centred it on the stage at S1 w=1, and once
 S1 went to w=3 the stage gates lost another 70 mV at turn-on, which left
-the ladder 83 mV high at tt. Followers of W/L 5/2 now hold the difference
-to 1.9, 3.3 and 10.1 mV.
+the ladder 83 mV high at tt. Followers of W/L 5/2 held the difference to
+1.6, 2.6 and 9.7 mV (CI run on commit 3c5f78e), but see entry 51.
 
 49. Outer flash thresholds moved by the common mode
 ===================================================
@@ -474,3 +474,18 @@ taps, and one of 50 samples failed the decision check at the bisected
 trip, which would have left the offset row unmeasured. The stand-in is now
 the stage's own follower at 80 uA, with its gates at the stage's gate
 common mode from the flash bench.
+
+51. Start-up drift read from a decision near its threshold
+===========================================================
+
+The CI run on commit 3c5f78e read 20.5 mV of gate common-mode drift at
+ff_hot on the start-up bench, which had read 0.001 mV. With the stage
+comparators at 6/1 and the ladder lowered by level shifters of W/L 5/2,
+stage 1's H comparator sat close to the bench's 0.1 V input, and its
+decision and the plate charge that follows it differed between the
+periods compared. Single runs at ff_hot gave 0 mV with the pairs back at
+4/1, 0.001 mV with the shifters back at 6/2 and 25 mV without the S/H
+drain. A 0.16 V input gave 0.7 mV at ff_hot but 15.5 mV at ss_cold, and
+6/1 pairs with 6/2 shifters gave 19.3 mV at tt. The bench input stays at
+0.1 V, and both the pairs (4/1) and the shifters (6/2) are back, which
+gives 1.7, 4.4 and 5.4 mV at tt, ss_cold and ff_hot (single runs).

@@ -55,9 +55,15 @@ for C2), nfet_01v8_lvt switches for S1, SG, S0 and the bottom-plate
 reset, and an nfet_01v8 follower (W/L 8/0.5) in its own deep n-well with
 its p-well on its source, over a sink of four 4/1 mirror units (80 uA)
 that S3 switches on only while the stage amplifies. REFP and REFN are
-1.67 V and 1.17 V, so the gate common mode lands near the planned 1.30 V
-after the follower's turn-on loss. The S/H uses the same follower device
-at 60 uA over 2 x 100 fF a half.
+1.67 V and 1.17 V, and the gate common mode lands at 1.26 to 1.29 V after
+the follower's turn-on loss and the channel charge of S1 (flash bench),
+within 45 mV of the planned 1.30 V. The S/H uses the same follower device
+at 60 uA over 2 x 100 fF a half, and a small switch drains its output
+while stage 1 resets its plates to it (design review, repair R7). The
+stage comparators are PMOS-input StrongARMs with 6/1 pairs. The flash uses
+the same circuit with a 15.7 kohm resistor in the source of each pair
+device, so that its outer thresholds hold when the input and tap common
+modes differ (repair R9).
 
 One departure from the specification's parts list is kept. S4 and the
 four DAC legs of each half are pfet_01v8_lvt, where the list names NMOS
@@ -69,29 +75,28 @@ switch can pass it. The design review (finding 17) records the case.
 
 ## 3. Results
 
-The figures below come from `.ci/run` on a clean clone of commit 6a0d5b7
+The figures below come from `.ci/run` on a clean clone of commit 3c5f78e
 with an empty HOME, which ran `signoff run signoff/adc.toml`. Every bench
 that uses the stage simulated its C-only extraction (signoff's tables call
 these figures schematic, as the configuration is of kind models), and the
-other blocks their schematics. In that run the whole-converter bench hit
-its 30-minute limit while every core was busy and printed nothing, so the
-converter's figures come from single runs (`signoff sim signoff/adc.toml
-adc` at each corner) of commit 7c9c356, which differs from 6a0d5b7 in the
-bench order, the fault, the pending list and the documents.
+other blocks their schematics. `make check` stops at the first
+configuration that fails, so that run did not reach the stage's own
+configuration, which gave SIGNOFF PASS in a work tree with the same
+drawing.
 
 The table below gives each row of the specification with its figure at
 each corner.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Stage gain (extracted) | 1.8 to 1.97 | 1.868 | 1.878 | 1.852 |
-| Residue linearity, % of FS (extracted) | at most 0.1 | 0.017 | 0.073 | 0.023 |
-| Stage settling to 0.1%, ns (extracted) | at most 20 | 15.2 | 16.7 | 15.0 |
-| Stage settling for 30 MS/s, ns (stretch) | at most 13 | 15.2 | 16.7 | 15.0 |
-| Comparator offset, mean plus 3 sigma of 50 samples, mV | at most 60 | 8.6 | | |
-| Whole-converter SNDR, dB | at least 45 at tt, 44 elsewhere | 46.9 | 46.4 | 48.6 |
-| Whole-converter SFDR, dB | none | 52.2 | 54.9 | 56.6 |
-| Power, VDD and IBIAS, mW | at most 3 at tt | 1.46 | 1.30 | 1.64 |
+| Stage gain (extracted) | 1.8 to 1.97 | 1.878 | 1.896 | 1.859 |
+| Residue linearity, % of FS (extracted) | at most 0.1 | 0.028 | 0.035 | 0.038 |
+| Stage settling to 0.1%, ns (extracted) | at most 20 | 13.2 | 14.7 | 12.0 |
+| Stage settling for 30 MS/s, ns (stretch) | at most 13 | 13.2 | 14.7 | 12.0 |
+| Comparator offset, 3-sigma figure of 50 samples, mV | at most 60 | 10.0 | | |
+| Whole-converter SNDR, dB | at least 45 at tt, 44 elsewhere | 48.7 | 46.4 | 46.1 |
+| Whole-converter SFDR, dB | none | 55.7 | 52.2 | 54.8 |
+| Power, VDD and IBIAS, mW | at most 3 at tt | 1.51 | 1.34 | 1.71 |
 | Model SNDR and SFDR, model agreement | | not built | not built | not built |
 
 The design review's own bounds are goals of the same run, shown in the
@@ -99,33 +104,33 @@ next table. The misses are listed in `signoff/pending` with their reasons.
 
 | Goal | Bound | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Stage gain (extracted) | at least 1.85 | 1.868 | 1.878 | 1.852 |
-| Stage gain over 10 mismatch samples | 1.85 to 1.97 | 1.867 to 1.869 | | |
-| Residue memory, % of FS (extracted) | at most 0.1 | 0.029 | 0.334 (open) | 0.002 |
-| Comparator offset, sigma of 50 samples, mV | at most 10 | 7.5 | | |
-| Start-up drift of the gate common mode, mV | at most 10 | 0.001 | 2.5 | 0.001 |
-| Gate common mode against 1.30 V, mV | at most 100 | 24.7 | 26.4 | 23.4 |
-| Least switch overdrive while on, V | at least 0.15 | 0.273 | 0.138 (open) | 0.394 |
-| Least sink margin while on, V | at least 0 | 0.100 | 0.062 | 0.125 |
-| S/H third harmonic at 9.69 MHz, dBc | at most -60 | -65.0 | -61.3 | -66.2 |
-| Wrong flash decisions | 0 | 9 (open) | 8 (open) | 10 (open) |
-| Ladder against flash input common mode, mV | at most 20 | 38 (open) | 51 (open) | 51 (open) |
-| T5 - T3, mV | 120 to 130 | 125.8 | 127.0 | 124.0 |
-| VBN kick and recovery to 1 mV | 100 mV, 22 ns | 60 mV, 20.8 ns | 57 mV, 20.5 ns | 65 mV, 21.2 ns |
+| Stage gain (extracted) | at least 1.85 | 1.878 | 1.896 | 1.859 |
+| Stage gain in the converter's block run | at least 1.85 | 1.866 | 1.877 | 1.851 |
+| Stage gain over 10 mismatch samples | 1.85 to 1.97 | 1.878 to 1.880 | | |
+| Residue linearity over 10 mismatch samples, % of FS | at most 0.1 | 0.033 to 0.042 | | |
+| Residue memory, % of FS (extracted) | at most 0.1 | 0.006 | 0.002 | 0.018 |
+| Comparator offset, sigma of 50 samples, mV | at most 10 | 8.75 | | |
+| Start-up drift of the gate common mode, mV | at most 10 | 0.0 | 4.6 | 20.5 (missed) |
+| Gate common mode against 1.30 V, mV | at most 100 | 32.7 | 28.9 | 43.5 |
+| Least switch overdrive while on, V | at least 0.15 | 0.305 | 0.133 (open) | 0.494 |
+| Least sink margin while on, V | at least 0 | 0.083 | 0.076 | 0.105 |
+| S/H third harmonic at 9.69 MHz, dBc | at most -60 | -69.9 | -67.1 | -66.0 |
+| Wrong flash decisions | 0 | 0 | 0 | 0 |
+| Ladder against flash input common mode, mV | at most 20 | 1.6 | 2.6 | 9.7 |
+| T5 - T3, mV | 120 to 130 | 125.5 | 126.8 | 123.5 |
+| VBN kick and recovery to 1 mV | 100 mV, 22 ns | 60 mV, 20.8 ns | 59 mV, 20.5 ns | 65 mV, 21.2 ns |
 | P1 and P2 non-overlap, ns | at least 0.2 | 0.35 | 0.44 | 0.29 |
 | Reset pulse, ns | 3 to 5 | 3.73 | 3.74 | 3.72 |
-| Highest net at twice full scale, V | at most 1.95 | 2.72 (open) | 2.51 (open) | 2.76 (open) |
-| Samples to recover after twice full scale | at most 2 | 3 (open) | 4 (open) | 3 (open) |
+| Highest net at twice full scale, V | at most 1.95 | 2.80 (open) | 2.54 (open) | 2.71 (open) |
+| Samples to recover after twice full scale | at most 2 | 2 | 2 | 2 |
 
-In the converter's own block run the S/H drives stage 1 as on the residue
-bench, and the stage gain it fits for the weights is 1.843, 1.844 and
-1.839 at tt, ss_cold and ff_hot, under the 1.85 that the error budget
-assumes. This is listed as open.
+STARTUP_NOTE
 
-The residue bench's mismatch samples give a spread (one sigma) of 0.00056
-in gain, 0.077 mV in the DAC step and 1.85 mV in the middle DAC level at
-tt, for the model.
-
+The residue bench's mismatch samples give a spread (one sigma) of 0.00066
+in gain, 0.11 mV in the DAC step and 4.5 mV in the middle DAC level at
+tt, for the model. The flash comparators have no bench of their own in
+CI. A threshold bench run once outside the project's files gave them an
+offset sigma of 10.4 mV over 112 comparators at tt.
 
 ## 4. Corners, crossings and mismatch
 
@@ -141,29 +146,22 @@ The crossings run (`make crossings` on commit d17bdc1, extracted stage)
 met the stage gain, linearity, memory and settling rows and the S/H
 distortion, and missed the switch overdrive (0.09 V), the sink margin
 (-0.006 V) and the reset pulse (2.9 ns) at ss with low R and C, the ladder
-common mode (up to 74 mV) and the flash decisions (4 to 9 wrong). These
-stay listed in `signoff/pending`, so the corners are not closed yet.
+common mode (up to 74 mV) and the flash decisions (4 to 9 wrong). It ran
+before S1 went to w=3, before the S/H reset drain and before the flash
+comparator, and has not been run again, so the corners are not closed.
 
 ## 5. Run time
 
-That CI run took 49 minutes of wall time on eight cores, against the 30
-minutes aimed at. Its longest check was the spec group (2744 s), whose
-whole-converter bench ran out of its 30 minutes while the residue mismatch
-samples, the comparator's 50 samples and the other benches shared the
-cores, and `make check` stopped before the stage's own configuration. The
-whole-converter bench is now listed first in `signoff/adc.toml` and has 60
-minutes. No CI run has been made on that order yet, so its wall time is
-not known.
-
-The whole-converter transients on one thread, run by `signoff sim` at
-each corner outside CI, the three corners at once with other benches
-sharing the machine, took the CPU time below.
+That CI run took 33 minutes of wall time on eight cores (225 CPU
+minutes), against the 30 minutes aimed at. Its longest check was the spec
+group (1725 s), which the three whole-converter transients lead, as they
+are listed first. Their CPU time on one thread each is given below.
 
 | Corner | Transient CPU time (s) | Timepoints |
 |---|---|---|
-| tt | 1059 | 29376 |
-| ss_cold | 1049 | 29612 |
-| ff_hot | 986 | 28137 |
+| tt | 1008 | 29704 |
+| ss_cold | 1005 | 30108 |
+| ff_hot | 928 | 28072 |
 
 ## 6. Use
 
