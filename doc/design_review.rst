@@ -435,8 +435,9 @@ that covers it.
 ================================
 
 A goal that stays missed after three recorded attempts stays listed in
-signoff/pending with its best figure. The table below gives each such item
-with its attempts and the analysis that leaves it open.
+signoff/pending with its best figure. The table below gives the open goals
+with the attempts recorded so far and the analysis of each. The switch
+overdrive at ss_cold has had one attempt (R7) and is not in the table.
 
 .. list-table::
    :header-rows: 1

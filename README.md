@@ -76,7 +76,10 @@ switch can pass it. The design review (finding 17) records the case.
 ## 3. Results
 
 The figures below come from `.ci/run` on a clean clone of commit 3c5f78e
-with an empty HOME, which ran `signoff run signoff/adc.toml`. Every bench
+with an empty HOME, which ran `signoff run signoff/adc.toml`. That commit
+had stage comparator pairs of 6/1 and level shifters of W/L 5/2, which
+were taken back afterwards (doc/failures.rst, entry 51). Where the final
+design differs, the goals table gives the single runs on it beside them. Every bench
 that uses the stage simulated its C-only extraction (signoff's tables call
 these figures schematic, as the configuration is of kind models), and the
 other blocks their schematics. `make check` stops at the first
@@ -109,14 +112,14 @@ next table. The misses are listed in `signoff/pending` with their reasons.
 | Stage gain over 10 mismatch samples | 1.85 to 1.97 | 1.878 to 1.880 | | |
 | Residue linearity over 10 mismatch samples, % of FS | at most 0.1 | 0.033 to 0.042 | | |
 | Residue memory, % of FS (extracted) | at most 0.1 | 0.006 | 0.002 | 0.018 |
-| Comparator offset, sigma of 50 samples, mV | at most 10 | 8.75 | | |
-| Start-up drift of the gate common mode, mV | at most 10 | 0.0 | 4.6 | 20.5 (missed) |
+| Comparator offset, sigma of 50 samples, mV | at most 10 | 8.75, final 9.72 | | |
+| Start-up drift of the gate common mode, mV | at most 10 | 0.0, final 1.7 | 4.6, final 4.4 | 20.5, final 5.4 |
 | Gate common mode against 1.30 V, mV | at most 100 | 32.7 | 28.9 | 43.5 |
-| Least switch overdrive while on, V | at least 0.15 | 0.305 | 0.133 (open) | 0.494 |
+| Least switch overdrive while on, V | at least 0.15 | 0.305 | 0.133, final 0.132 (open) | 0.494 |
 | Least sink margin while on, V | at least 0 | 0.083 | 0.076 | 0.105 |
 | S/H third harmonic at 9.69 MHz, dBc | at most -60 | -69.9 | -67.1 | -66.0 |
 | Wrong flash decisions | 0 | 0 | 0 | 0 |
-| Ladder against flash input common mode, mV | at most 20 | 1.6 | 2.6 | 9.7 |
+| Ladder against flash input common mode, mV | at most 20 | 1.6, final 34.6 (open) | 2.6, final 32.0 (open) | 9.7, final 28.7 (open) |
 | T5 - T3, mV | 120 to 130 | 125.5 | 126.8 | 123.5 |
 | VBN kick and recovery to 1 mV | 100 mV, 22 ns | 60 mV, 20.8 ns | 59 mV, 20.5 ns | 65 mV, 21.2 ns |
 | P1 and P2 non-overlap, ns | at least 0.2 | 0.35 | 0.44 | 0.29 |
@@ -124,7 +127,10 @@ next table. The misses are listed in `signoff/pending` with their reasons.
 | Highest net at twice full scale, V | at most 1.95 | 2.80 (open) | 2.54 (open) | 2.71 (open) |
 | Samples to recover after twice full scale | at most 2 | 2 | 2 | 2 |
 
-STARTUP_NOTE
+The final design's figures beside them come from single runs of the
+start-up, headroom, flash and comparator benches (`signoff sim`) on the
+drawing of commit ec0747c. A CI run on the final commit was started
+before this was written, and its figures are not in this table.
 
 The residue bench's mismatch samples give a spread (one sigma) of 0.00066
 in gain, 0.11 mV in the DAC step and 4.5 mV in the middle DAC level at
