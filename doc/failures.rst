@@ -489,3 +489,17 @@ drain. A 0.16 V input gave 0.7 mV at ff_hot but 15.5 mV at ss_cold, and
 6/1 pairs with 6/2 shifters gave 19.3 mV at tt. The bench input stays at
 0.1 V, and both the pairs (4/1) and the shifters (6/2) are back, which
 gives 1.7, 4.4 and 5.4 mV at tt, ss_cold and ff_hot (single runs).
+
+52. Switch overdrive read on a reset pulse's falling edge
+=========================================================
+
+The headroom bench gave 0.132 V of least switch overdrive at ss_cold, on
+an S/H reset switch with its source at 0.739 V. The sample that set it
+lay on the falling edge of P1R, with the gate at 1.556 V and 0.8 V one
+grid step later, because the bench counted a gate within 10% of its rail
+as fully on and the 0.25 ns grid now and then put a sample inside that
+band on an edge. One step earlier the same switch had 0.27 V. The bench
+now counts a gate within 3% of its rail as on, which gives 0.239, 0.375
+and 0.511 V at ss_cold, tt and ff_hot (headroom bench, single runs on
+commit e7b31ad). The reset switch of stage 1 that set 0.138 V before the
+S/H drain came in was judged with the same 10% band.

@@ -13,10 +13,11 @@ STAGE = "ip/stage.spice"
 SAMPLE_HOLD = "ip/sha.spice"
 BENCH = "benches/headroom.sp"
 SETTLE = 150e-9
-# A gate within 10% of its rail counts as fully on. Only the second half of
+# A gate within 3% of its rail counts as fully on. Only the second half of
 # each on interval is judged, because in the first half the nets still
-# slew from the previous phase.
-ON_FRACTION = 0.9
+# slew from the previous phase. At 10% the 0.25 ns grid now and then put a
+# sample on a reset pulse's falling edge, where every switch opens.
+ON_FRACTION = 0.97
 
 # replica, its model and the IP devices that it stands for
 REPLICAS = {
