@@ -67,21 +67,23 @@ XC3    C2   CK        VDD VSS clockgen_inv  wn=4    wp=9     n=3     $ 60 ps fal
 
 * reset pulse
 * NB discharges RD through a poly resistor into a MOS gate capacitor, whose
-* Cox moves 0.2% over the corners where a MIM capacitor moves 15%. RD is
-* sensed by a wide NMOS against a narrow PMOS that NB turns on, so the trip
-* point sits near the NMOS threshold and falls at fast and hot corners,
-* where the RC is shorter. At 19 kohm the pulse held 2.0 to 2.1 ns over the
-* corners (1.5 to 2.8 ns with a MIM capacitor and an inverter). It is now
-* twice as long, so the 300 fF of C2 empties through S1 and R2 at ss_cold.
+* Cox moves 0.2% over the corners where a MIM capacitor moves 15%. An
+* inverter senses RD, so the trip point follows the supply. A trip near the
+* NMOS threshold read 2.9 to 4.9 ns at the crossings. The threshold and the
+* minimum-width resistor both lengthen the pulse at ff and shorten it at
+* ss, and only the sheet corner paired with each at sign-off offset them.
+* The pulse now holds 3.3 to 4.5 ns over the sign-off corners and the
+* crossings, and at ss_cold its 4.3 ns empties the 300 fF of C2 through S1
+* and R2.
 XR1    N    NB        VDD VSS clockgen_inv  wn=1    wp=2
 XRES   NB   RD   VSS  sky130_fd_pr__res_high_po w=0.35 l=36      $ 38 kohm, 4 ns pulse
 XCAP   VSS  RD   VSS  VSS sky130_fd_pr__nfet_01v8 w=5 l=2.6        $ 100 fF of gate
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
 CRD    RD   VSS       3f                                          $ estimate, wire
-XSN    RDB  RD   VSS  VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15        $ ten times the PMOS, trips near threshold
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSP    RDB  NB   VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15     $ on only while NB is low
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSN    RDB  RD   VSS  VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15        $ twice the PMOS, evens ss against ff
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSP    RDB  RD   VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15        $ at equal widths ss ran 7% longer
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
 XR3    NB   RDB  R0   VDD VSS clockgen_nor2 wn=1    wp=4     $ high from N rising until RD falls
 XR4    R0   R1        VDD VSS clockgen_inv  wn=2    wp=4.5
 XR5    R1   PR        VDD VSS clockgen_inv  wn=4    wp=9     n=2     $ 0.21 pF of reset gates and wire
