@@ -24,9 +24,10 @@ XL      top     bot     t1 t2 t3 t4 t5 t6 t7    0       ladder
 * ---- stage output equivalent
 * The followers of a stage at 80 uA drive the inputs through their 50 ohm
 * gate sources, loaded by the next stage's 400 fF of capacitors. The gates
-* sit at 1.30 V, where the inputs share the common mode of the taps.
-VGP     sgp     0       1.30
-VGN     sgn     0       1.30
+* sit at 1.27 V, the stage's gate common mode in the flash bench at tt,
+* so the inputs share the common mode of the taps as in the converter.
+VGP     sgp     0       1.27
+VGN     sgn     0       1.27
 RGP     sgp     gp      50
 RGN     sgn     gn      50
 XOP     vdd     gp      inp     inp     sky130_fd_pr__nfet_01v8  w=8  l=0.5  ad=2.32  as=2.32  pd=16.58  ps=16.58
@@ -91,7 +92,7 @@ CDL     dl      0       10f
 * one 10 ps step. The post script checks the bracket and the log.
 .control
 * gate common mode, as VGP and VGN
-let gate = 1.30
+let gate = 1.27
 set wr_singlescale
 shell rm -f search.txt decide_high.txt decide_low.txt
 save v(ck2) v(q) v(qb) v(inp) v(inn) v(t5) v(t3)

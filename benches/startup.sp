@@ -6,7 +6,9 @@ start-up of the follower gate common mode from two bottom-plate states
 .include ../ip/slice.spice
 .param vdd = 1.8
 .param start = 0
-.options num_threads=1 klu
+* The default reltol with a 1 ns step moved the floating gates' common
+* mode by up to 12 mV from period to period.
+.options num_threads=1 klu reltol=1e-4
 
 * ---- supplies, references and bias
 VDD     vdd       0        {vdd}

@@ -489,6 +489,8 @@ drain. A 0.16 V input gave 0.7 mV at ff_hot but 15.5 mV at ss_cold, and
 6/1 pairs with 6/2 shifters gave 19.3 mV at tt. The bench input stays at
 0.1 V, and both the pairs (4/1) and the shifters (6/2) are back, which
 gives 1.7, 4.4 and 5.4 mV at tt, ss_cold and ff_hot (single runs).
+The cause given above was wrong. Entry 54 traces the drift to the
+solver's tolerance, with stage 1's decisions the same in every period.
 
 52. Switch overdrive read on a reset pulse's falling edge
 =========================================================
@@ -503,3 +505,35 @@ now counts a gate within 3% of its rail as on, which gives 0.239, 0.375
 and 0.511 V at ss_cold, tt and ff_hot (headroom bench, single runs on
 commit e7b31ad). The reset switch of stage 1 that set 0.138 V before the
 S/H drain came in was judged with the same 10% band.
+
+53. Reset pulse that missed the crossings
+=========================================
+
+The reset pulse held 3.72 to 3.74 ns at the sign-off corners but measured
+2.89, 3.40 and 4.87 ns at ss_cold_low_rc, ff_hot_1v7 and ff_hot_high_rc
+(clockgen bench, crossings). Those widths spread by 1.68, wider than the
+window of 3 to 5 ns, so no resistor value could fit them. A trip near the
+NMOS threshold makes the pulse longer at ff and hot and shorter at ss and
+cold. The minimum-width poly resistor does the same, 3.5% higher at ff
+through its line width and 0.5e-3 per degree higher when hot. At the
+sign-off corners the sheet corner paired with each process pointed the
+other way and hid both. An inverter with an NMOS twice the PMOS width now
+senses RD, so its trip follows the supply. The pulse measures 3.31 to
+4.53 ns over the six corners and 3.79 ns at tt (clockgen bench, single
+runs on commit 91e94b3), where the remaining spread is mostly the
+resistor's sheet corner.
+
+54. Start-up drift from the solver's tolerance
+==============================================
+
+The start-up bench read gate common-mode drifts of 4 to 20 mV that came
+and went with changes far from the gate (entry 51). A run at ss_cold
+that printed stage 1's decisions in each of 100 periods showed the same
+decision in every period, while the gate common mode at the same instant
+of each period jumped by up to 12 mV. With a 0.1 ns step the same run
+settled within three periods and then moved by 0.07 mV, and with the
+bench's 1 ns step and a reltol of 1e-4 by 0.03 mV. The default reltol
+leaves charge errors on the floating gates, as on the residue bench. The
+start-up bench now runs with a reltol of 1e-4, and reads 0 mV of drift at
+tt, ss_cold and ff_hot with level shifters of W/L 5/2 (single runs on
+commit e48ad91 with the changes of this entry), which therefore return.

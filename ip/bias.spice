@@ -22,17 +22,15 @@ XCVBN  VBN   VSS  sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8       $ 0.5 pF
 * ---- level shifters ------------------------------------------------------
 * Each shifter drops its reference by one stage follower Vgs plus the
 * 130 to 160 mV that a stage gate loses at follower turn-on, so the ladder
-* taps share the stage outputs' common mode. A long device at W/L = 3 had
-* that drop with the stage at S1 w=1. With S1 at w=3 the gates lose 70 mV
-* more and the ladder sits 29 to 35 mV above the flash inputs (flash
-* bench). W/L = 2.5 centred it within 10 mV but moved stage 1's decision
-* close to the start-up bench's input, and the degenerated flash
-* comparators decide correctly either way, so W/L = 3 stays. Both sit in
-* deep n-well with the p-well on the source. The p-well to deep n-well
-* diode is left out of the schematic. The kit's pw2dn model adds a false
-* current of about 2 uA to a follower source in ngspice (sidewall term in
-* transient, area term at the operating point), so the well is marked in
-* the layout.
+* taps share the stage outputs' common mode. A long device at W/L = 2.5
+* has that drop with the extracted stage at S1 w=3 and puts the middle tap
+* within 10 mV of the mean flash input at every corner (flash bench).
+* W/L = 3 left it 29 to 35 mV high, and W/L = 4 suited the stage at S1
+* w=1, whose gates lost 70 mV less. Both sit in deep n-well with the
+* p-well on the source. The p-well to deep n-well diode is left out of the
+* schematic. The kit's pw2dn model adds a false current of about 2 uA to a
+* follower source in ngspice (sidewall term in transient, area term at the
+* operating point), so the well is marked in the layout.
 *
 * The ladder draws about 5.7 uA from REFP_LS into REFN_LS. The REFP sink
 * is smaller and the REFN sink larger by that current plus 2 uA, so the
@@ -40,12 +38,12 @@ XCVBN  VBN   VSS  sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8       $ 0.5 pF
 * that the unequal drain voltages of followers and sinks would otherwise
 * take from the span. Equal 40 uA sinks gave a span of 0.46 V.
 
-XFP    VDD   REFP REFP_LS REFP_LS sky130_fd_pr__nfet_01v8 w=6 l=2     $ shift of Vgs plus turn-on loss
-+ ad=1.74 as=1.74 pd=12.58 ps=12.58
+XFP    VDD   REFP REFP_LS REFP_LS sky130_fd_pr__nfet_01v8 w=5 l=2     $ shift of Vgs plus turn-on loss
++ ad=1.45 as=1.45 pd=10.58 ps=10.58
 XSP    REFP_LS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6.5 l=1        $ 32.5 uA, 1.625 mirror units
 + ad=1.885 as=1.885 pd=13.58 ps=13.58
-XFN    VDD   REFN REFN_LS REFN_LS sky130_fd_pr__nfet_01v8 w=6 l=2     $ as XFP
-+ ad=1.74 as=1.74 pd=12.58 ps=12.58
+XFN    VDD   REFN REFN_LS REFN_LS sky130_fd_pr__nfet_01v8 w=5 l=2     $ as XFP
++ ad=1.45 as=1.45 pd=10.58 ps=10.58
 XSN    REFN_LS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=9.5 l=1        $ 47.5 uA, 2.375 mirror units
 + ad=2.755 as=2.755 pd=19.58 ps=19.58
 .ends bias
