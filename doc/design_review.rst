@@ -313,7 +313,11 @@ that covers it.
      - Least switch overdrive 0.273, 0.138 and 0.394 V and least sink
        margin 0.100, 0.062 and 0.125 V at tt, ss_cold and ff_hot
        (headroom bench, extracted stage). The reset switches missed 0.15 V
-       at ss_cold (mended by R7).
+       at ss_cold (mended by R7). The later figure of 0.132 V at ss_cold was
+       read on a reset pulse's falling edge (Design failures, entry 52).
+       With the gate judged within 3% of its rail the least overdrive is
+       0.375, 0.239 and 0.511 V (headroom bench, single runs on commit
+       e7b31ad).
    * - R3
      - In the converter a stage saw 0.03 to 0.04 less gain than on its
        bench, 1.847 at ff_hot.
@@ -426,7 +430,7 @@ that covers it.
        gates at 1.30 V, where its outputs share the taps' common mode.
        Pairs of 6/1 gave 8.5 mV of sigma but, with the ladder lowered for
        a while, moved a decision of the start-up bench near its input
-       (doc/failures.rst, entry 51), so the pairs stay 4/1.
+       (Design failures, entries 51 and 54), so the pairs stay 4/1.
      - comparator bench, 50 samples at tt
      - Offset sigma 9.72 mV and 3-sigma figure 12.5 mV (single run with
        the final design).
@@ -435,9 +439,10 @@ that covers it.
 ================================
 
 A goal that stays missed after three recorded attempts stays listed in
-signoff/pending with its best figure. The table below gives the open goals
-with the attempts recorded so far and the analysis of each. The switch
-overdrive at ss_cold has had one attempt (R7) and is not in the table.
+signoff/pending with its best figure. The table below gives the goals
+that needed more than one attempt, with the analysis of each. The switch
+overdrive at ss_cold, open after one attempt (R7), was a reading on a
+reset pulse's falling edge (Design failures, entry 52) and is met.
 
 .. list-table::
    :header-rows: 1
@@ -473,12 +478,14 @@ overdrive at ss_cold has had one attempt (R7) and is not in the table.
      - Level shifters of W/L 8/2 centred the ladder within 11 mV on the
        stage at S1 w=1.
      - Level shifters of W/L 5/2 centred it within 1.6 to 9.7 mV on the
-       stage at S1 w=3 (CI run on commit 3c5f78e), but moved stage 1's
-       decision near the start-up bench's input, which read 20.5 mV of
-       drift at ff_hot.
-     - not made
-     - With shifters of W/L 6/2 the ladder sits 29 to 35 mV high. The
-       degenerated flash comparators decide correctly at every corner
-       either way, so the miss costs no decision. A third attempt would
-       centre the ladder and give the stage comparators a start-up case
-       away from their thresholds together.
+       stage at S1 w=3 (CI run on commit 3c5f78e), but the start-up bench
+       then read 20.5 mV of drift at ff_hot, so they were taken back.
+     - The drift was the solver's, not the circuit's (Design failures,
+       entry 54). With the start-up bench at a reltol of 1e-4 the
+       shifters of W/L 5/2 return. The ladder sits 1.1, 0.8 and 9.9 mV
+       from the flash inputs at tt, ss_cold and ff_hot, and the start-up
+       drift is 0 mV at each (flash and start-up benches, single runs on
+       commit 9590226).
+     - Met at the three corners by the third attempt. Shifters of W/L 6/2
+       had left the ladder 29 to 35 mV high, where the degenerated flash
+       comparators still decided correctly.

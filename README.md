@@ -78,7 +78,7 @@ switch can pass it. The design review (finding 17) records the case.
 The figures below come from `.ci/run` on a clean clone of commit 3c5f78e
 with an empty HOME, which ran `signoff run signoff/adc.toml`. That commit
 had stage comparator pairs of 6/1 and level shifters of W/L 5/2, which
-were taken back afterwards (doc/failures.rst, entry 51). Where the final
+were taken back afterwards (Design failures, entry 51). Where the final
 design differs, the goals table gives the single runs on it beside them. Every bench
 that uses the stage simulated its C-only extraction (signoff's tables call
 these figures schematic, as the configuration is of kind models), and the
