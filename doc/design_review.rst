@@ -299,8 +299,8 @@ that covers it.
        T5 - T3 of 124.0 to 127.0 mV (bias bench) at the three corners,
        extracted stage. The ladder sat 38 to 51 mV off the flash inputs
        with the extracted stage, against 7.5 and 9 mV at tt and ss_cold
-       with the schematic. With S1 at w=3 it sits 29 to 35 mV off and is
-       listed as open (section 6).
+       with the schematic. With S1 at w=3 it sat 29 to 35 mV off until the
+       third attempt of section 6 centred it within 10 mV.
    * - R2
      - The switch figure judged a planned range and read -0.03 V at
        ss_cold.
@@ -416,8 +416,8 @@ that covers it.
        the input and tap common modes differ.
      - flash and bias benches, every corner
      - No wrong decision at tt, ss_cold and ff_hot (single runs, extracted
-       stage). The ladder sits 29 to 35 mV above the flash inputs with the
-       level shifters at W/L 6/2 and stays listed as open (section 6). A bench outside the project's
+       stage). The ladder, 29 to 35 mV above the flash inputs with level
+       shifters of W/L 6/2, is centred by section 6. A bench outside the project's
        files, run once at tt, gave the flash comparator 0.06 mV of
        threshold shift for each mV of common mode and an offset sigma of
        10.4 mV over 112 comparators.

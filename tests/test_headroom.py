@@ -52,6 +52,17 @@ def test_nmos_overdrive_takes_the_lower_channel_net():
     assert source == pytest.approx(0.3)
 
 
+def test_a_sample_on_the_falling_edge_is_not_judged():
+    nets = headroom.Nets(all_nets())
+    gate = np.zeros(TIME.size)
+    gate[100:200] = SUPPLY
+    gate[200] = 0.92 * SUPPLY
+    nets.columns["p2"] = gate
+    switch = ("s1", "xrs1", "n", "p2", "s0p", "xs1.xst.xhp_x")
+    value, _ = overdrive(nets, thresholds(), switch, SUPPLY, WINDOW)
+    assert value == pytest.approx(SUPPLY - 0.5 - THRESHOLD)
+
+
 @pytest.mark.parametrize("ramp", [np.linspace(0.2, 0.8, TIME.size), np.linspace(0.8, 0.2, TIME.size)])
 def test_worst_overdrive_in_either_order(ramp):
     nets = headroom.Nets(all_nets())
