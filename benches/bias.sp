@@ -59,10 +59,10 @@ VHOLD   hold    0       dc 0.52   pwl(0 {0.52*(1-rise)} 1u 0.52)
 
 .subckt sinkload PA VBN GATE HOLD VDD VSS
 XF      VDD   GATE  OUT   OUT   sky130_fd_pr__nfet_01v8  w=8  l=0.5  ad=2.32 as=2.32 pd=16.58 ps=16.58
-XK1     OUT   VBN   KS    VSS   sky130_fd_pr__nfet_01v8  w=4  l=1    ad=1.16 as=1.16 pd=8.58  ps=8.58
-XK2     OUT   VBN   KS    VSS   sky130_fd_pr__nfet_01v8  w=4  l=1    ad=1.16 as=1.16 pd=8.58  ps=8.58
-XK3     OUT   VBN   KS    VSS   sky130_fd_pr__nfet_01v8  w=4  l=1    ad=1.16 as=1.16 pd=8.58  ps=8.58
-XK4     OUT   VBN   KS    VSS   sky130_fd_pr__nfet_01v8  w=4  l=1    ad=1.16 as=1.16 pd=8.58  ps=8.58
+XK1     OUT   VBN   KS    VSS   sky130_fd_pr__nfet_01v8  w=6  l=1    ad=1.74 as=1.74 pd=12.58 ps=12.58
+XK2     OUT   VBN   KS    VSS   sky130_fd_pr__nfet_01v8  w=6  l=1    ad=1.74 as=1.74 pd=12.58 ps=12.58
+XK3     OUT   VBN   KS    VSS   sky130_fd_pr__nfet_01v8  w=6  l=1    ad=1.74 as=1.74 pd=12.58 ps=12.58
+XK4     OUT   VBN   KS    VSS   sky130_fd_pr__nfet_01v8  w=6  l=1    ad=1.74 as=1.74 pd=12.58 ps=12.58
 XS3     KS    PA    VSS   VSS   sky130_fd_pr__nfet_01v8  w=5  l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 RH      OUT   HOLD  20k
 * next stage and well

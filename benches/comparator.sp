@@ -31,14 +31,14 @@ RGP     sgp     gp      50
 RGN     sgn     gn      50
 XOP     vdd     gp      inp     inp     sky130_fd_pr__nfet_01v8  w=8  l=0.5  ad=2.32  as=2.32  pd=16.58  ps=16.58
 XON     vdd     gn      inn     inn     sky130_fd_pr__nfet_01v8  w=8  l=0.5  ad=2.32  as=2.32  pd=16.58  ps=16.58
-XSOP1   inp     vbn     0       0       sky130_fd_pr__nfet_01v8  w=4  l=1    ad=1.16  as=1.16  pd=8.58   ps=8.58
-XSOP2   inp     vbn     0       0       sky130_fd_pr__nfet_01v8  w=4  l=1    ad=1.16  as=1.16  pd=8.58   ps=8.58
-XSOP3   inp     vbn     0       0       sky130_fd_pr__nfet_01v8  w=4  l=1    ad=1.16  as=1.16  pd=8.58   ps=8.58
-XSOP4   inp     vbn     0       0       sky130_fd_pr__nfet_01v8  w=4  l=1    ad=1.16  as=1.16  pd=8.58   ps=8.58
-XSON1   inn     vbn     0       0       sky130_fd_pr__nfet_01v8  w=4  l=1    ad=1.16  as=1.16  pd=8.58   ps=8.58
-XSON2   inn     vbn     0       0       sky130_fd_pr__nfet_01v8  w=4  l=1    ad=1.16  as=1.16  pd=8.58   ps=8.58
-XSON3   inn     vbn     0       0       sky130_fd_pr__nfet_01v8  w=4  l=1    ad=1.16  as=1.16  pd=8.58   ps=8.58
-XSON4   inn     vbn     0       0       sky130_fd_pr__nfet_01v8  w=4  l=1    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XSOP1   inp     vbn     0       0       sky130_fd_pr__nfet_01v8  w=6  l=1    ad=1.74  as=1.74  pd=12.58  ps=12.58
+XSOP2   inp     vbn     0       0       sky130_fd_pr__nfet_01v8  w=6  l=1    ad=1.74  as=1.74  pd=12.58  ps=12.58
+XSOP3   inp     vbn     0       0       sky130_fd_pr__nfet_01v8  w=6  l=1    ad=1.74  as=1.74  pd=12.58  ps=12.58
+XSOP4   inp     vbn     0       0       sky130_fd_pr__nfet_01v8  w=6  l=1    ad=1.74  as=1.74  pd=12.58  ps=12.58
+XSON1   inn     vbn     0       0       sky130_fd_pr__nfet_01v8  w=6  l=1    ad=1.74  as=1.74  pd=12.58  ps=12.58
+XSON2   inn     vbn     0       0       sky130_fd_pr__nfet_01v8  w=6  l=1    ad=1.74  as=1.74  pd=12.58  ps=12.58
+XSON3   inn     vbn     0       0       sky130_fd_pr__nfet_01v8  w=6  l=1    ad=1.74  as=1.74  pd=12.58  ps=12.58
+XSON4   inn     vbn     0       0       sky130_fd_pr__nfet_01v8  w=6  l=1    ad=1.74  as=1.74  pd=12.58  ps=12.58
 XCOP    inp     0       sky130_fd_pr__cap_mim_m3_1  w=14.14  l=14.14
 XCON    inn     0       sky130_fd_pr__cap_mim_m3_1  w=14.14  l=14.14
 

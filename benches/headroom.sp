@@ -90,8 +90,8 @@ XRHRST  rdn  vdd  rs  0    sky130_fd_pr__nfet_01v8_lvt  w=2    l=0.5  ad=0.58  a
 XRHS0   rdn  vdd  rs  0    sky130_fd_pr__nfet_01v8_lvt  w=0.5  l=0.5  ad=0.145 as=0.145 pd=1.58  ps=1.58
 XRHS3   rdn  vdd  rs  0    sky130_fd_pr__nfet_01v8      w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
 XRHOLD  rdp  0    rs  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2    l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58
-XRK     kd   kg   0   0    sky130_fd_pr__nfet_01v8      w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58
-XRHK    kd   kg   0   0    sky130_fd_pr__nfet_01v8      w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58
+XRK     kd   kg   0   0    sky130_fd_pr__nfet_01v8      w=6    l=1    ad=1.74  as=1.74  pd=12.58 ps=12.58
+XRHK    kd   kg   0   0    sky130_fd_pr__nfet_01v8      w=6    l=1    ad=1.74  as=1.74  pd=12.58 ps=12.58
 
 * ---- nets
 .save v(vdd) v(vinp) v(vinn) v(s0p) v(s0n) v(s1p) v(s1n) v(s2p) v(s2n)

@@ -10,8 +10,8 @@
 * the input current itself leaves, so no start-up circuit is needed.
 
 XRIN   IBIAS VBN  VSS  sky130_fd_pr__res_high_po w=0.35 l=1     $ 1.7 kohm, keeps pin wiring off VBN
-XMU    VBN   VBN  VSS  VSS sky130_fd_pr__nfet_01v8 w=4 l=1      $ mirror unit, 20 uA
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMU    VBN   VBN  VSS  VSS sky130_fd_pr__nfet_01v8 w=6 l=1      $ mirror unit, 20 uA
++ ad=1.74 as=1.74 pd=12.58 ps=12.58
 CVBN   VBN   VSS  20f                                          $ estimate, pin and local wire
 * S3 of six or eight sinks of four units switching at once kicked VBN by
 * 102 mV. 0.5 pF holds the kick to 60 mV and VBN still returns within
@@ -42,10 +42,10 @@ XCVBN  VBN   VSS  sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8       $ 0.5 pF
 
 XFP    VDD   REFP REFP_LS REFP_LS sky130_fd_pr__nfet_01v8 w=6 l=2     $ shift of Vgs plus turn-on loss
 + ad=1.74 as=1.74 pd=12.58 ps=12.58
-XSP    REFP_LS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6.5 l=1        $ 32.5 uA, 1.625 mirror units
-+ ad=1.885 as=1.885 pd=13.58 ps=13.58
+XSP    REFP_LS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=9.75 l=1       $ 32.5 uA, 1.625 mirror units
++ ad=2.8275 as=2.8275 pd=20.08 ps=20.08
 XFN    VDD   REFN REFN_LS REFN_LS sky130_fd_pr__nfet_01v8 w=6 l=2     $ as XFP
 + ad=1.74 as=1.74 pd=12.58 ps=12.58
-XSN    REFN_LS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=9.5 l=1        $ 47.5 uA, 2.375 mirror units
-+ ad=2.755 as=2.755 pd=19.58 ps=19.58
+XSN    REFN_LS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=14.25 l=1      $ 47.5 uA, 2.375 mirror units
++ ad=4.1325 as=4.1325 pd=29.08 ps=29.08
 .ends bias

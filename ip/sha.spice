@@ -42,9 +42,9 @@ XDB    BB    P2    BB    VDD   sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35 ad=0.2
 
 * follower in deep n-well, sink and S3, as in the stage
 XF     VDD   G     OUT   OUT   sky130_fd_pr__nfet_01v8      w=6    l=0.5  ad=1.74  as=1.74  pd=12.58 ps=12.58  $ 10 uA/um, output common mode 0.52 to 0.56 V
-XK1    OUT   VBN   KS    VSS   sky130_fd_pr__nfet_01v8      w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ mirror unit, 20 uA, gm/gds 150
-XK2    OUT   VBN   KS    VSS   sky130_fd_pr__nfet_01v8      w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ mirror unit
-XK3    OUT   VBN   KS    VSS   sky130_fd_pr__nfet_01v8      w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ mirror unit
+XK1    OUT   VBN   KS    VSS   sky130_fd_pr__nfet_01v8      w=6    l=1    ad=1.74  as=1.74  pd=12.58 ps=12.58  $ mirror unit, 20 uA, gm/gds 160, as in the stage for headroom
+XK2    OUT   VBN   KS    VSS   sky130_fd_pr__nfet_01v8      w=6    l=1    ad=1.74  as=1.74  pd=12.58 ps=12.58  $ mirror unit
+XK3    OUT   VBN   KS    VSS   sky130_fd_pr__nfet_01v8      w=6    l=1    ad=1.74  as=1.74  pd=12.58 ps=12.58  $ mirror unit
 XS3    KS    P2    VSS   VSS   sky130_fd_pr__nfet_01v8      w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 200 ohm, 12 mV at 60 uA
 
 * reset drain

@@ -56,11 +56,15 @@ XLBX   BB    NBX   RBX   VDD   sky130_fd_pr__pfet_01v8_lvt  w=2    l=0.35 ad=0.5
 * The references sit 0.12 V above the first cut's, by the Vgs of this
 * nfet_01v8 over the lvt device, so the gate common mode lands near 1.30 V
 * after the charge that the stack node and the channel take at turn-on.
+* The sink units were w=4 at first. At ss, 1.7 V, 0 C and low capacitance
+* the output fell to 0.197 V with 24 mV of sink margin, and the residue
+* lost about 1 mV at both ends of the range (linearity 0.109%). At w=6 the
+* same 20 uA needs about 40 mV less saturation voltage.
 XF     VDD   G     OUT   OUT   sky130_fd_pr__nfet_01v8      w=8    l=0.5  ad=2.32  as=2.32  pd=16.58 ps=16.58  $ 10 uA/um, gm 720 uS into 600 fF, gain 0.983
-XK1    OUT   VBN   KS    VSS   sky130_fd_pr__nfet_01v8      w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ mirror unit, 20 uA, gm/gds 150
-XK2    OUT   VBN   KS    VSS   sky130_fd_pr__nfet_01v8      w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ mirror unit
-XK3    OUT   VBN   KS    VSS   sky130_fd_pr__nfet_01v8      w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ mirror unit
-XK4    OUT   VBN   KS    VSS   sky130_fd_pr__nfet_01v8      w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ mirror unit
+XK1    OUT   VBN   KS    VSS   sky130_fd_pr__nfet_01v8      w=6    l=1    ad=1.74  as=1.74  pd=12.58 ps=12.58  $ mirror unit, 20 uA, gm/gds 160, low Vdsat for the output's headroom
+XK2    OUT   VBN   KS    VSS   sky130_fd_pr__nfet_01v8      w=6    l=1    ad=1.74  as=1.74  pd=12.58 ps=12.58  $ mirror unit
+XK3    OUT   VBN   KS    VSS   sky130_fd_pr__nfet_01v8      w=6    l=1    ad=1.74  as=1.74  pd=12.58 ps=12.58  $ mirror unit
+XK4    OUT   VBN   KS    VSS   sky130_fd_pr__nfet_01v8      w=6    l=1    ad=1.74  as=1.74  pd=12.58 ps=12.58  $ mirror unit
 XS3    KS    PA    VSS   VSS   sky130_fd_pr__nfet_01v8      w=5    l=0.15 ad=1.45  as=1.45  pd=10.58 ps=10.58  $ 160 ohm, 13 mV at 80 uA
 .ends stage_half
 

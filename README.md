@@ -53,7 +53,7 @@ The blocks and their ports are listed in the table below.
 Each stage holds four 150 fF cap_mim_m3_1 units a half (C1a, C1b and two
 for C2), nfet_01v8_lvt switches for S1, SG, S0 and the bottom-plate
 reset, and an nfet_01v8 follower (W/L 8/0.5) in its own deep n-well with
-its p-well on its source, over a sink of four 4/1 mirror units (80 uA)
+its p-well on its source, over a sink of four 6/1 mirror units (80 uA)
 that S3 switches on only while the stage amplifies. REFP and REFN are
 1.67 V and 1.17 V, and the gate common mode lands at 1.26 to 1.29 V after
 the follower's turn-on loss and the channel charge of S1 (flash bench),
