@@ -537,3 +537,21 @@ leaves charge errors on the floating gates, as on the residue bench. The
 start-up bench now runs with a reltol of 1e-4, and reads 0 mV of drift at
 tt, ss_cold and ff_hot with level shifters of W/L 5/2 (single runs on
 commit e48ad91 with the changes of this entry), which therefore return.
+
+55. Sink headroom at ss with low capacitance
+============================================
+
+The residue bench on the extracted stage read 0.109% linearity at ss,
+1.7 V, 0 C and low R and C, and 0.104% at ff, 1.7 V and 70 C, against
+the 0.1% limit (make crossings on commit e7b31ad). The residue lost about
+1 mV at both ends of the range. At the ss crossing the stage output sat
+at 0.438 V in common mode and fell to 0.197 V, where the four 4/1 sink
+units kept only 24 mV of margin (headroom bench). References 30 mV
+higher gave 0.056% on the same bench, so the loss came from the sink.
+The mirror unit is now 6/1 at the same 20 uA, in the bias reference, the
+shifter sinks (9.75 and 14.25 um), the stage, the S/H and the drawing.
+This gives 0.071% and 0.067% at the two crossings, and a sink margin of
+0.049 V there and 0.099 V at ss_cold. Linearity is 0.034, 0.035 and
+0.046% at tt, ss_cold and ff_hot, against 0.059% at tt and 0.069% at
+ff_hot before. The VBN kick is 58.8 mV with 21.0 ns recovery at tt
+(single runs on commit 3b8281d).
