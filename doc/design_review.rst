@@ -427,13 +427,51 @@ that covers it.
        50 samples failed its decision check.
      - moderate
      - The stand-in is the stage's follower, 8/0.5 at 80 uA, with its
-       gates at 1.30 V, where its outputs share the taps' common mode.
-       Pairs of 6/1 gave 8.5 mV of sigma but, with the ladder lowered for
-       a while, moved a decision of the start-up bench near its input
-       (Design failures, entries 51 and 54), so the pairs stay 4/1.
+       gates at 1.27 V, where its outputs share the taps' common mode.
+       The comparator pairs are 6/1. They were taken back to 4/1 for a
+       while for a start-up drift that turned out to be the solver's
+       (Design failures, entries 51 and 54), and 4/1 then gave a sigma of
+       10.0 mV with the ladder centred.
      - comparator bench, 50 samples at tt
-     - Offset sigma 9.72 mV and 3-sigma figure 12.5 mV (single run with
-       the final design).
+     - Offset sigma 8.68 mV and 3-sigma figure 8.1 mV (signoff sim of
+       the comparator bench with its 50 samples on commit 18f44ba).
+
+   * - R11
+     - The reset pulse read 2.89, 3.40 and 4.87 ns at the crossings, a
+       spread wider than the 3 to 5 ns window, as its trip near the NMOS
+       threshold and its minimum-width resistor both lengthen it at ff
+       and hot.
+     - moderate
+     - An inverter whose NMOS is twice its PMOS senses the RC node, so the
+       trip follows the supply.
+     - clockgen bench at the sign-off corners and the crossings
+     - 3.79, 4.33 and 3.46 ns at tt, ss_cold and ff_hot and 3.38, 3.31
+       and 4.53 ns at the crossings (single runs on commit 91e94b3, and
+       make crossings on commit 18f44ba).
+   * - R12
+     - The residue lost 1 mV at both ends of the range at ss and at ff
+       with 1.7 V and low capacitance, 0.109% and 0.104% of linearity,
+       where the stage output fell to 0.197 V with 24 mV of sink margin.
+     - serious
+     - The sink mirror unit is 6/1 at the same 20 uA, in the bias
+       reference, the shifter sinks, the stage, the S/H and the drawing.
+     - residue and headroom benches at the crossings, stage
+       configuration
+     - 0.050, 0.040 and 0.017% of linearity and 0.054, 0.071 and 0.164 V
+       of sink margin at the three crossings (make crossings on commit
+       18f44ba). Stage configuration SIGNOFF PASS on the new drawing
+       (signoff run in a work tree on commit 3b8281d).
+   * - R13
+     - The start-up bench read drifts of 4 to 20 mV that followed changes
+       far from the gates, and led to two designs being taken back.
+     - moderate
+     - The bench runs at a reltol of 1e-4, as the residue bench does, so
+       the floating gates keep their charge from step to step.
+     - startup bench, every corner
+     - 0 mV of drift at tt, ss_cold and ff_hot (single runs on commit
+       9590226), where the same bench at the default reltol moved the
+       gate common mode by up to 12 mV from period to period with the
+       same decisions.
 
 6. Open items and their attempts
 ================================
@@ -489,3 +527,21 @@ reset pulse's falling edge (Design failures, entry 52) and is met.
      - Met at the three corners by the third attempt. Shifters of W/L 6/2
        had left the ladder 29 to 35 mV high, where the degenerated flash
        comparators still decided correctly.
+   * - Ladder against the flash inputs' common mode at the crossings, at
+       most 20 mV (flash bench, make crossings)
+     - Shifters of W/L 8/2 left the ladder up to 74 mV off at ff, 1.9 V,
+       70 C with high R and C (make crossings on commit d17bdc1, stage at
+       S1 w=1).
+     - Shifters of W/L 6/2 left it 70.9, 61.2 and 7.6 mV off at
+       ss_cold_low_rc, ff_hot_1v7 and ff_hot_high_rc (make crossings on
+       commit e7b31ad).
+     - Shifters of W/L 5/2 leave it 41.5, 26.2 and -42.9 mV off there
+       (make crossings on commit 18f44ba).
+     - The stage outputs' common mode is 0.431, 0.475 and 0.544 V at the
+       three crossings, as the gate common mode follows the ratio of the
+       MIM capacitors to the fixed wire and junction capacitance, while
+       the shifted references hold the ladder at 0.472 to 0.501 V. A
+       spread of 113 mV against a window of 40 mV leaves no shifter width
+       that fits. Tracking would need a replica of the stage's charge
+       sharing in the shifters. The flash makes no wrong decision at any
+       crossing. Best figure 42.9 mV (W/L 5/2).
