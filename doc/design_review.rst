@@ -433,8 +433,9 @@ that covers it.
        (Design failures, entries 51 and 54), and 4/1 then gave a sigma of
        10.0 mV with the ladder centred.
      - comparator bench, 50 samples at tt
-     - Offset sigma 8.68 mV and 3-sigma figure 8.1 mV (signoff sim of
-       the comparator bench with its 50 samples on commit 18f44ba).
+     - Offset sigma 8.68 mV, and the mean less and plus three sigma lie at
+       -44.0 and 8.1 mV, inside the 60 mV row (signoff sim of the
+       comparator bench with its 50 samples at tt on commit 18f44ba).
 
    * - R11
      - The reset pulse read 2.89, 3.40 and 4.87 ns at the crossings, a
