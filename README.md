@@ -143,18 +143,21 @@ offset sigma of 10.4 mV over 112 comparators at tt.
 Each block's shortest bench ran once at the crossings that the
 specification's ranges allow (ss at 1.7 V and 0 C with low resistance and
 capacitance, ff at 1.7 V and 70 C, ff at 1.9 V and 70 C with high
-resistance and capacitance) by `make crossings`, outside CI. Its table is
-doc/crossings.rst, misses included. The residue bench also runs 10
-fixed-seed mismatch samples at tt in CI, whose spread of gain, step and
-middle DAC level the results give.
+resistance and capacitance) by `make crossings`, outside CI. Its table,
+misses included, is the crossing-corner document in doc/. The residue
+bench also runs 10 fixed-seed mismatch samples at tt in CI, whose spread
+of gain, step and middle DAC level the results give, and the comparator
+bench 50.
 
-The crossings run (`make crossings` on commit d17bdc1, extracted stage)
-met the stage gain, linearity, memory and settling rows and the S/H
-distortion, and missed the switch overdrive (0.09 V), the sink margin
-(-0.006 V) and the reset pulse (2.9 ns) at ss with low R and C, the ladder
-common mode (up to 74 mV) and the flash decisions (4 to 9 wrong). It ran
-before S1 went to w=3, before the S/H reset drain and before the flash
-comparator, and has not been run again, so the corners are not closed.
+The crossings run on commit 18f44ba (extracted stage) meets every row at
+every crossing except the ladder's common mode, which sits 41.5, 26.2 and
+-42.9 mV from the flash inputs against 20 mV. The stage outputs' common
+mode moves 113 mV with the capacitor corner between these crossings, and
+no level-shifter width fits all three. The flash makes no wrong decision
+at any crossing, and the item is listed with its three attempts (design
+review, section 6). Two earlier crossing misses were mended on the way,
+the reset pulse's spread and the residue's linearity at 1.7 V with low
+capacitance (design review, rows R11 and R12).
 
 ## 5. Run time
 
