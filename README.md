@@ -75,65 +75,62 @@ switch can pass it. The design review (finding 17) records the case.
 
 ## 3. Results
 
-The figures below come from `.ci/run` on a clean clone of commit 3c5f78e
-with an empty HOME, which ran `signoff run signoff/adc.toml`. That commit
-had stage comparator pairs of 6/1 and level shifters of W/L 5/2, which
-were taken back afterwards (Design failures, entry 51). Where the final
-design differs, the goals table gives the single runs on it beside them. Every bench
-that uses the stage simulated its C-only extraction (signoff's tables call
-these figures schematic, as the configuration is of kind models), and the
-other blocks their schematics. `make check` stops at the first
-configuration that fails, so that run did not reach the stage's own
-configuration, which gave SIGNOFF PASS in a work tree with the same
-drawing.
+The figures below come from `.ci/run` on a clean clone of commit a6b51ef
+with an empty HOME, which ran `signoff run signoff/adc.toml` and then
+`signoff run signoff/stage.toml`. Every bench that uses the stage
+simulated its C-only extraction (signoff's tables call these figures
+schematic, as the configuration is of kind models), and the other blocks
+their schematics. The converter's configuration ended SIGNOFF OPEN, with
+every failure on the pending list, and the stage's own configuration
+SIGNOFF PASS (DRC in both decks, LVS, extraction, the gain row on the
+extraction and the planted layout fault caught).
 
 The table below gives each row of the specification with its figure at
 each corner.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Stage gain (extracted) | 1.8 to 1.97 | 1.878 | 1.896 | 1.859 |
-| Residue linearity, % of FS (extracted) | at most 0.1 | 0.028 | 0.035 | 0.038 |
-| Stage settling to 0.1%, ns (extracted) | at most 20 | 13.2 | 14.7 | 12.0 |
-| Stage settling for 30 MS/s, ns (stretch) | at most 13 | 13.2 | 14.7 | 12.0 |
-| Comparator offset, 3-sigma figure of 50 samples, mV | at most 60 | 10.0 | | |
-| Whole-converter SNDR, dB | at least 45 at tt, 44 elsewhere | 48.7 | 46.4 | 46.1 |
-| Whole-converter SFDR, dB | none | 55.7 | 52.2 | 54.8 |
-| Power, VDD and IBIAS, mW | at most 3 at tt | 1.51 | 1.34 | 1.71 |
+| Stage gain (extracted) | 1.8 to 1.97 | 1.883 | 1.900 | 1.864 |
+| Residue linearity, % of FS (extracted) | at most 0.1 | 0.034 | 0.037 | 0.021 |
+| Stage settling to 0.1%, ns (extracted) | at most 20 | 13.0 | 15.3 | 11.9 |
+| Stage settling for 30 MS/s, ns (stretch) | at most 13 | 13.0 | 15.3 (missed) | 11.9 |
+| Comparator offset, mean less and plus 3 sigma of 50 samples, mV | within 60 | -44.0 and 8.1 | | |
+| Whole-converter SNDR, dB | at least 45 at tt, 44 elsewhere | 46.1 | 45.9 | 46.9 |
+| Whole-converter SFDR, dB | none | 52.4 | 53.6 | 57.0 |
+| Power, VDD and IBIAS, mW | at most 3 at tt | 1.48 | 1.32 | 1.67 |
 | Model SNDR and SFDR, model agreement | | not built | not built | not built |
 
+The converter's record is 64 samples long, where an ideal 8-bit quantiser
+gives 48.2 to 50.3 dB depending on the sine's phase, and its residual
+error in the tt run stays under 1 LSB at every sample.
+
 The design review's own bounds are goals of the same run, shown in the
-next table. The misses are listed in `signoff/pending` with their reasons.
+next table. The one miss is listed in `signoff/pending` with its reason.
 
 | Goal | Bound | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Stage gain (extracted) | at least 1.85 | 1.878 | 1.896 | 1.859 |
-| Stage gain in the converter's block run | at least 1.85 | 1.866 | 1.877 | 1.851 |
-| Stage gain over 10 mismatch samples | 1.85 to 1.97 | 1.878 to 1.880 | | |
-| Residue linearity over 10 mismatch samples, % of FS | at most 0.1 | 0.033 to 0.042 | | |
-| Residue memory, % of FS (extracted) | at most 0.1 | 0.006 | 0.002 | 0.018 |
-| Comparator offset, sigma of 50 samples, mV | at most 10 | 8.75, final 9.72 | | |
-| Start-up drift of the gate common mode, mV | at most 10 | 0.0, final 1.7 | 4.6, final 4.4 | 20.5, final 5.4 |
-| Gate common mode against 1.30 V, mV | at most 100 | 32.7 | 28.9 | 43.5 |
-| Least switch overdrive while on, V | at least 0.15 | 0.305 | 0.133, final 0.132 (open) | 0.494 |
-| Least sink margin while on, V | at least 0 | 0.083 | 0.076 | 0.105 |
-| S/H third harmonic at 9.69 MHz, dBc | at most -60 | -69.9 | -67.1 | -66.0 |
+| Stage gain (extracted) | at least 1.85 | 1.883 | 1.900 | 1.864 |
+| Stage gain in the converter's block run | at least 1.85 | 1.870 | 1.880 | 1.855 |
+| Stage gain over 10 mismatch samples | 1.85 to 1.97 | 1.883 to 1.884 | | |
+| Residue linearity over 10 mismatch samples, % of FS | at most 0.1 | 0.034 to 0.051 | | |
+| Residue memory, % of FS (extracted) | at most 0.1 | 0.004 | 0.001 | 0.019 |
+| Comparator offset, sigma of 50 samples, mV | at most 10 | 8.68 | | |
+| Start-up drift of the gate common mode, mV | at most 10 | 0.027 | 0.007 | 0.0 |
+| Gate common mode against 1.30 V, mV | at most 100 | 38.6 | 30.0 | 52.7 |
+| Least switch overdrive while on, V | at least 0.15 | 0.368 | 0.248 | 0.507 |
+| Least sink margin while on, V | at least 0 | 0.120 | 0.102 | 0.131 |
+| S/H third harmonic at 9.69 MHz, dBc | at most -60 | -74.5 | -73.3 | -73.0 |
 | Wrong flash decisions | 0 | 0 | 0 | 0 |
-| Ladder against flash input common mode, mV | at most 20 | 1.6, final 34.6 (open) | 2.6, final 32.0 (open) | 9.7, final 28.7 (open) |
-| T5 - T3, mV | 120 to 130 | 125.5 | 126.8 | 123.5 |
-| VBN kick and recovery to 1 mV | 100 mV, 22 ns | 60 mV, 20.8 ns | 59 mV, 20.5 ns | 65 mV, 21.2 ns |
+| Ladder against flash input common mode, mV | at most 20 | 1.8 | 1.2 | 6.3 |
+| T5 - T3, mV | 120 to 130 | 125.0 | 126.2 | 123.1 |
+| VBN kick and recovery to 1 mV | 100 mV, 22 ns | 59 mV, 21.0 ns | 51 mV, 20.7 ns | 68 mV, 21.4 ns |
 | P1 and P2 non-overlap, ns | at least 0.2 | 0.35 | 0.44 | 0.29 |
-| Reset pulse, ns | 3 to 5 | 3.73 | 3.74 | 3.72 |
-| Highest net at twice full scale, V | at most 1.95 | 2.80 (open) | 2.54 (open) | 2.71 (open) |
+| Reset pulse, ns | 3 to 5 | 3.79 | 4.33 | 3.46 |
+| Highest net at twice full scale, V | at most 1.95 | 2.81 (open) | 2.57 (open) | 2.77 (open) |
 | Samples to recover after twice full scale | at most 2 | 2 | 2 | 2 |
 
-The final design's figures beside them come from single runs of the
-start-up, headroom, flash and comparator benches (`signoff sim`) on the
-drawing of commit ec0747c. A CI run on the final commit was started
-before this was written, and its figures are not in this table.
-
-The residue bench's mismatch samples give a spread (one sigma) of 0.00066
-in gain, 0.11 mV in the DAC step and 4.5 mV in the middle DAC level at
+The residue bench's mismatch samples give a spread (one sigma) of 0.00053
+in gain, 0.08 mV in the DAC step and 4.5 mV in the middle DAC level at
 tt, for the model. The flash comparators have no bench of their own in
 CI. A threshold bench run once outside the project's files gave them an
 offset sigma of 10.4 mV over 112 comparators at tt.
@@ -161,16 +158,17 @@ capacitance (design review, rows R11 and R12).
 
 ## 5. Run time
 
-That CI run took 33 minutes of wall time on eight cores (225 CPU
-minutes), against the 30 minutes aimed at. Its longest check was the spec
-group (1725 s), which the three whole-converter transients lead, as they
-are listed first. Their CPU time on one thread each is given below.
+That CI run took 27.5 minutes of wall time on eight cores (178 CPU
+minutes), within the 30 minutes aimed at. Its longest check was the
+converter's spec group (1286 s), which the three whole-converter
+transients lead, as they are listed first. Their CPU time on one thread
+each is given below.
 
 | Corner | Transient CPU time (s) | Timepoints |
 |---|---|---|
-| tt | 1008 | 29704 |
-| ss_cold | 1005 | 30108 |
-| ff_hot | 928 | 28072 |
+| tt | 803 | 29774 |
+| ss_cold | 773 | 30111 |
+| ff_hot | 734 | 28355 |
 
 ## 6. Use
 
