@@ -290,7 +290,7 @@ that covers it.
        parts list's nfet_01v8.
      - serious
      - nfet_01v8 followers in deep n-well, REFP and REFN at 1.67 and
-       1.17 V. The level-shifter replicas are W/L 6/2, so their drop
+       1.17 V. The level-shifter replicas are W/L 5/2, so their drop
        includes the turn-on loss, and their sinks are unequal by the
        ladder current.
      - startup bench (gate common mode), flash bench (ladder against the
