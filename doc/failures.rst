@@ -537,6 +537,9 @@ leaves charge errors on the floating gates, as on the residue bench. The
 start-up bench now runs with a reltol of 1e-4, and reads 0 mV of drift at
 tt, ss_cold and ff_hot with level shifters of W/L 5/2 (single runs on
 commit e48ad91 with the changes of this entry), which therefore return.
+With the ladder centred, the stage comparators' 4/1 pairs gave an offset
+sigma of 10.0 mV over 50 samples, on the goal, so their 6/1 pairs return
+too and give 8.68 mV (CI run on commit a6b51ef).
 
 55. Sink headroom at ss with low capacitance
 ============================================

@@ -16,8 +16,8 @@ XMT    TAIL  CK    VDD   VDD  sky130_fd_pr__pfet_01v8      w=1.5  l=0.15 ad=0.43
 * pair and 6.9 mV on the latch PMOS). At 4/0.5 um the comparator gave
 * 36.1 mV 3 sigma over 50 samples, and 4/1 gave a sigma of 7.5 mV. Once
 * the wider S1 lowered the stage outputs and the ladder by 70 mV, the
-* pairs ran at more overdrive and 4/1 gave 10.0 mV. At 6/1 it gave
-* 8.75 mV (comparator bench, 50 samples at tt).
+* pairs ran at more overdrive and 4/1 gave 10.0 mV. At 6/1 it gives
+* 8.68 mV (comparator bench, 50 samples at tt, CI run on commit a6b51ef).
 XMIP   XB    INP   TAIL  VDD  sky130_fd_pr__pfet_01v8_lvt  w=6  l=1    ad=1.74  as=1.74  pd=12.58 ps=12.58   $ sigma Vth 3.8 mV, 4.7 mV at w=4
 XMIN   XA    INN   TAIL  VDD  sky130_fd_pr__pfet_01v8_lvt  w=6  l=1    ad=1.74  as=1.74  pd=12.58 ps=12.58
 XMRP   XA    RP    TAIL  VDD  sky130_fd_pr__pfet_01v8_lvt  w=6  l=1    ad=1.74  as=1.74  pd=12.58 ps=12.58

@@ -56,8 +56,9 @@ reset, and an nfet_01v8 follower (W/L 8/0.5) in its own deep n-well with
 its p-well on its source, over a sink of four 6/1 mirror units (80 uA)
 that S3 switches on only while the stage amplifies. REFP and REFN are
 1.67 V and 1.17 V, and the gate common mode lands at 1.26 to 1.29 V after
-the follower's turn-on loss and the channel charge of S1 (flash bench),
-within 45 mV of the planned 1.30 V. The S/H uses the same follower device
+the follower's turn-on loss and the channel charge of S1 (flash bench,
+single runs on commit 9590226 with the extracted stage), within 45 mV of
+the planned 1.30 V. The S/H uses the same follower device
 at 60 uA over 2 x 100 fF a half, and a small switch drains its output
 while stage 1 resets its plates to it (design review, repair R7). The
 stage comparators are PMOS-input StrongARMs with 6/1 pairs. The flash uses
@@ -132,8 +133,9 @@ next table. The one miss is listed in `signoff/pending` with its reason.
 The residue bench's mismatch samples give a spread (one sigma) of 0.00053
 in gain, 0.08 mV in the DAC step and 4.5 mV in the middle DAC level at
 tt, for the model. The flash comparators have no bench of their own in
-CI. A threshold bench run once outside the project's files gave them an
-offset sigma of 10.4 mV over 112 comparators at tt.
+CI. A threshold bench run once outside the project's files, on the
+schematic, gave them an offset sigma of 10.4 mV over 112 comparators at
+tt.
 
 ## 4. Corners, crossings and mismatch
 
