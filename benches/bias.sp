@@ -7,6 +7,7 @@ bias levels, start-up from zero and the sink kick on VBN
 .include ../ip/bias.spice
 .include ../ip/ladder.spice
 .include ../ip/clockgen.spice
+.include levels.spice
 
 .param vdd = 1.8
 .csparam supply = {vdd}
@@ -24,9 +25,9 @@ bias levels, start-up from zero and the sink kick on VBN
 * loads and the clock generator.
 VDD     vdd     0       dc {vdd}  pwl(0 {vdd*(1-rise)}  1u {vdd})
 VDDL    vddl    0       dc {vdd}  pwl(0 {vdd*(1-rise)}  1u {vdd})
-VREFP   refp    0       dc 1.67   pwl(0 {1.67*(1-rise)} 1u 1.67)
-VREFN   refn    0       dc 1.17   pwl(0 {1.17*(1-rise)} 1u 1.17)
-IBIAS   0       ibias   dc 20u    pwl(0 {20u*(1-rise)}  1u 20u)
+VREFP   refp    0       dc {refp} pwl(0 {refp*(1-rise)} 1u {refp})
+VREFN   refn    0       dc {refn} pwl(0 {refn*(1-rise)} 1u {refn})
+IBIAS   0       ibias   dc {ibias} pwl(0 {ibias*(1-rise)} 1u {ibias})
 
 XDUT    ibias refp refn vbn top bot vdd 0 bias
 XLAD    top bot t1 t2 t3 t4 t5 t6 t7 0 ladder

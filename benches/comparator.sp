@@ -8,16 +8,16 @@ comparator offset and decision time, one mismatch sample
 .include ../ip/ladder.spice
 .include ../ip/bias.spice
 .include ../ip/clockgen.spice
+.include levels.spice
 
 .param vdd = 1.8
 .options num_threads=1
 
 * ---- supplies and references
 VDD     vdd     0       {vdd}
-VREFP   refp    0       1.67
-VREFN   refn    0       1.17
-IBIAS   vdd     ibias   20u
-
+VREFP   refp    0       {refp}
+VREFN   refn    0       {refn}
+IBIAS   vdd     ibias   {ibias}
 XB      ibias   refp    refn    vbn     top     bot     vdd     0       bias
 XL      top     bot     t1 t2 t3 t4 t5 t6 t7    0       ladder
 

@@ -11,6 +11,7 @@ flash decisions and common modes behind slices 5 and 6
 .include ../ip/comparator.spice
 .include ../ip/bias.spice
 .include ../ip/clockgen.spice
+.include levels.spice
 
 .param vdd = 1.8
 .csparam supply = {vdd}
@@ -18,10 +19,9 @@ flash decisions and common modes behind slices 5 and 6
 
 * ---- supplies and references
 VDD     vdd     0       {vdd}
-VREFP   refp    0       1.67
-VREFN   refn    0       1.17
-IBIAS   vdd     ibias   20u
-
+VREFP   refp    0       {refp}
+VREFN   refn    0       {refn}
+IBIAS   vdd     ibias   {ibias}
 XB      ibias   refp    refn    vbn     top     bot     vdd     0       bias
 
 * ---- stages 5 and 6

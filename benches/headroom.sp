@@ -12,18 +12,18 @@ switch overdrive and sink margin over the swing of a full-scale sine
 .include ../ip/ladder.spice
 .include ../ip/bias.spice
 .include ../ip/clockgen.spice
+.include levels.spice
 
 .param vdd = 1.8
 .options num_threads=1 klu
 
 * ---- supplies, references and bias
 VDD     vdd       0        {vdd}
-VREFP   refp_src  0        1.67
+VREFP   refp_src  0        {refp}
 RREFP   refp_src  refp     5
-VREFN   refn_src  0        1.17
+VREFN   refn_src  0        {refn}
 RREFN   refn_src  refn     5
-IBIAS   vdd       ibias    20u
-
+IBIAS   vdd       ibias    {ibias}
 XB      ibias refp refn vbn refp_ls refn_ls vdd 0 bias
 
 * ---- clock

@@ -4,6 +4,7 @@ residue stage transfer over a held input staircase
 * ==========================================================================
 
 .include ../ip/slice.spice
+.include levels.spice
 
 .param vdd = 1.8
 * The default reltol leaves charge errors of about 2 mV on the floating
@@ -12,9 +13,9 @@ residue stage transfer over a held input staircase
 
 * ---- supplies, references and bias
 VDD     vdd     0       {vdd}
-VREFP   refp    0       1.67
-VREFN   refn    0       1.17
-IBIAS   vdd     ibias   20u
+VREFP   refp    0       {refp}
+VREFN   refn    0       {refn}
+IBIAS   vdd     ibias   {ibias}
 XB      ibias   refp    refn    vbn     refp_ls refn_ls vdd     0       bias
 XL      refp_ls refn_ls t1 t2 t3 t4 t5 t6 t7 0 ladder
 
@@ -71,14 +72,14 @@ CNDL    ndl     0       10f
 .control
 set wr_singlescale
 shell rm -f residue.txt
-save v(p1e) v(p2e) v(vip) v(vin) v(vop) v(von) v(dh) v(dl)
+save v(p1e) v(p2e) v(vip) v(vin) v(vop) v(von) v(dh) v(dl) v(stair)
 tran 0.5n 2040n
 let last = length(time) - 1
 if time[last] < 2039n
   echo "error: the transient stopped early"
   quit 1
 end
-wrdata residue.txt v(p2e) v(p1e) v(vip)-v(vin) v(vop)-v(von) v(dh) v(dl) (v(vop)+v(von))/2
+wrdata residue.txt v(p2e) v(p1e) v(vip)-v(vin) v(vop)-v(von) v(dh) v(dl) (v(vop)+v(von))/2 v(stair)
 quit 0
 .endc
 

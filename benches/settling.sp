@@ -4,6 +4,7 @@ residue stage settling into the next stage after follower turn-on
 * ==========================================================================
 
 .include ../ip/slice.spice
+.include levels.spice
 
 .param vdd = 1.8
 * The default reltol leaves charge errors of about 2 mV on the floating
@@ -12,9 +13,9 @@ residue stage settling into the next stage after follower turn-on
 
 * ---- supplies, references and bias
 VDD     vdd     0       {vdd}
-VREFP   refp    0       1.67
-VREFN   refn    0       1.17
-IBIAS   vdd     ibias   20u
+VREFP   refp    0       {refp}
+VREFN   refn    0       {refn}
+IBIAS   vdd     ibias   {ibias}
 XB      ibias   refp    refn    vbn     refp_ls refn_ls vdd     0       bias
 XL      refp_ls refn_ls t1 t2 t3 t4 t5 t6 t7 0 ladder
 

@@ -8,6 +8,7 @@ sample-and-hold distortion with a full-scale sine near Nyquist
 .include ../ip/stage.spice
 .include ../ip/bias.spice
 .include ../ip/clockgen.spice
+.include levels.spice
 
 .param vdd = 1.8
 * The default reltol leaves charge errors of about 2 mV on the floating
@@ -16,10 +17,9 @@ sample-and-hold distortion with a full-scale sine near Nyquist
 
 * ---- supplies and references
 VDD     vdd     0       {vdd}
-VREFP   refp    0       1.67
-VREFN   refn    0       1.17
-IBIAS   vdd     ibias   20u
-
+VREFP   refp    0       {refp}
+VREFN   refn    0       {refn}
+IBIAS   vdd     ibias   {ibias}
 XB      ibias   refp    refn    vbn     top     bot     vdd     0       bias
 
 * ---- input

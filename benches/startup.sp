@@ -4,6 +4,7 @@ start-up of the follower gate common mode from two bottom-plate states
 * ==========================================================================
 
 .include ../ip/slice.spice
+.include levels.spice
 .param vdd = 1.8
 .param start = 0
 * The default reltol with a 1 ns step moved the floating gates' common
@@ -12,12 +13,11 @@ start-up of the follower gate common mode from two bottom-plate states
 
 * ---- supplies, references and bias
 VDD     vdd       0        {vdd}
-VREFP   refp_src  0        1.67
+VREFP   refp_src  0        {refp}
 RREFP   refp_src  refp     5
-VREFN   refn_src  0        1.17
+VREFN   refn_src  0        {refn}
 RREFN   refn_src  refn     5
-IBIAS   vdd       ibias    20u
-
+IBIAS   vdd       ibias    {ibias}
 * ---- clock, 20 MHz through 100 ohm
 VCLK    clk_src   0        pulse(0 {vdd} 0 100p 100p 24.9n 50n)
 RCLK    clk_src   clk      100

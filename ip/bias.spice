@@ -2,6 +2,16 @@
 *  bias.spice   sink mirror reference and reference level shifters
 * ==========================================================================
 
+* ---- reference levels
+* REFP and REFN are applied at 1.69 V and 1.15 V. Their mean of 1.42 V
+* places the stage gates near 1.30 V after the follower's turn-on loss.
+* Their difference of 0.54 V sets the DAC step S, about 0.85 of it once
+* the gate and stack-node parasitics share the charge. Each stage keeps its
+* residue in range while its input stays within S/(G - 1), and 0.50 V
+* left that 3% short of the S/H's full-scale output of 0.497 V, so the
+* code stopped at 3 and 253. At 0.54 V the range is 0.520 V at tt, 4.6%
+* past full scale (residue bench).
+
 .subckt bias IBIAS REFP REFN VBN REFP_LS REFN_LS VDD VSS
 
 * ---- mirror reference ----------------------------------------------------

@@ -22,9 +22,6 @@ SETTLE_PERIODS = 8
 FULL_SCALE = 1.0
 LEVEL_DBFS = -0.5
 COMMON_MODE = 0.45
-REFP = 1.67
-REFN = 1.17
-IBIAS = 20e-6
 BLOCK_LEVELS = 25
 WARMUP_PERIODS = 2
 TAPS = ["xflash.t1", "xflash.t2", "t3", "xflash.t4", "t5", "xflash.t6", "xflash.t7"]
@@ -51,14 +48,15 @@ def preamble(title):
 .include {ROOT}/ip/slice.spice
 .include {ROOT}/ip/flash.spice
 .include {ROOT}/ip/adc.spice
+.include {ROOT}/benches/levels.spice
 
 * supplies, references and bias
 Vdd      vdd      0 {{vdd}}
-Vrefp    refp_src 0 {REFP}
+Vrefp    refp_src 0 {{refp}}
 Rrefp    refp_src refp 5
-Vrefn    refn_src 0 {REFN}
+Vrefn    refn_src 0 {{refn}}
 Rrefn    refn_src refn 5
-Ibias    vdd      ibias {IBIAS}
+Ibias    vdd      ibias {{ibias}}
 
 * clock through 100 ohm, 100 ps edges, high in the first half period
 Vclock   clock_src 0 pulse(0 {{vdd}} 0 100p 100p {PERIOD / 2 - 100e-12:.4g} {PERIOD:.4g})

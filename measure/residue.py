@@ -26,26 +26,27 @@ def falling_edges(time, signal, threshold):
 
 
 def samples(path):
-    """Held input, residue, decision and output common mode of every period."""
-    time, sample_phase, amplify_phase, vin, vout, high, low, common = read_columns(path, 8)
+    """Held input, residue, decision, output common mode and applied level of every period."""
+    time, sample_phase, amplify_phase, vin, vout, high, low, common, level = read_columns(path, 9)
     supply = np.max(sample_phase)
     if supply < 1.0:
         raise MeasureError(f"{path}: the sampling phase never rises ({supply:.3g} V)")
     half = supply / 2
     instants = falling_edges(time, sample_phase, half)
     ends = falling_edges(time, amplify_phase, half)
-    inputs, residues, decisions, commons = [], [], [], []
+    inputs, residues, decisions, commons, levels = [], [], [], [], []
     for instant in instants:
         later = ends[ends > instant]
         if later.size == 0:
             break
         end = later[0] - LEAD
         inputs.append(np.interp(instant - LEAD, time, vin))
+        levels.append(np.interp(instant - LEAD, time, level))
         residues.append(np.interp(end, time, vout))
         commons.append(np.interp(end, time, common))
         bits = [np.interp(end, time, bit) > half for bit in (high, low)]
         decisions.append(int(bits[0]) + int(bits[1]) - 1)
-    return np.array(inputs), np.array(residues), np.array(decisions), np.array(commons)
+    return np.array(inputs), np.array(residues), np.array(decisions), np.array(commons), np.array(levels)
 
 
 def fit_residue(inputs, residues, decisions):
@@ -74,6 +75,33 @@ def fit_residue(inputs, residues, decisions):
     }
 
 
+def held_full_scale(levels, inputs):
+    """The S/H's outputs for inputs of plus and minus full scale, from a line fit."""
+    levels = np.asarray(levels, dtype=float)
+    inputs = np.asarray(inputs, dtype=float)
+    if levels.shape != inputs.shape or levels.size < 2 or np.ptp(levels) < FULL_SCALE / 2:
+        raise MeasureError("too few or too narrow levels to fit the S/H's gain")
+    slope, intercept = np.polyfit(levels, inputs, 1)
+    if slope <= 0:
+        raise MeasureError(f"the S/H's gain is not positive ({slope:.4g})")
+    return slope * FULL_SCALE / 2 + intercept, -slope * FULL_SCALE / 2 + intercept
+
+
+def range_margin_pct(gain, step, offset, held_high, held_low):
+    """Margin of the pipeline's range over the S/H's full-scale output, in %.
+
+    A chain of equal stages r = G v - D S + c keeps its residues in range for
+    inputs from -(S + c)/(G - 1) to (S - c)/(G - 1), the fixed points of the
+    outer branches, and each end is held against the S/H's output there."""
+    if gain <= 1 or step <= 0:
+        raise MeasureError(f"no range with a gain of {gain:.4g} and a step of {step:.4g} V")
+    if not held_high > 0 > held_low:
+        raise MeasureError("the S/H's full-scale outputs do not straddle zero")
+    upper = (step - offset) / (gain - 1) / held_high
+    lower = (step + offset) / (gain - 1) / -held_low
+    return (min(upper, lower) - 1) * 100
+
+
 def memory_pct(residues, inputs, gain):
     """Residue change of one input after +FS and after -FS, last four periods.
 
@@ -90,7 +118,7 @@ def memory_pct(residues, inputs, gain):
 
 def main():
     path = os.path.join(run_folder(), "residue.txt")
-    inputs, residues, decisions, commons = samples(path)
+    inputs, residues, decisions, commons, applied = samples(path)
     if inputs.size < WARMUP + MIN_LEVELS + MEMORY_SAMPLES:
         raise MeasureError(f"{path}: {inputs.size} periods found, too few")
     levels = np.arange(inputs.size)[WARMUP:inputs.size - MEMORY_SAMPLES]
@@ -102,6 +130,10 @@ def main():
     for name in ("gain", "step", "offset", "linearity_pct"):
         emit(name, fit[name])
     emit("memory_pct", memory_pct(residues, inputs, fit["gain"]))
+    held_high, held_low = held_full_scale(applied[staircase], inputs[staircase])
+    emit("range_v", fit["step"] / (fit["gain"] - 1))
+    emit("held_full_scale_v", max(held_high, -held_low))
+    emit("range_margin_pct", range_margin_pct(fit["gain"], fit["step"], fit["offset"], held_high, held_low))
     # the S/H's own memory, which the stage's figure leaves out
     emit("held_difference_mv", (inputs[-3] - inputs[-1]) * 1e3)
     emit("levels", inputs[staircase].size)

@@ -7,12 +7,13 @@ import pytest
 
 from measure import residue
 from measure.data import MeasureError
-from measure.residue import fit_residue, memory_pct, samples
+from measure.residue import fit_residue, held_full_scale, memory_pct, range_margin_pct, samples
 
 GAIN = 1.9
 STEP = 0.45
 OFFSET = 0.003
 PERIOD = 50e-9
+SAMPLE_GAIN = 0.99
 
 
 def decide(inputs, threshold=0.125):
@@ -95,16 +96,17 @@ def write_run(folder, inputs, residues, decisions, supply=1.8):
             sampling = supply if time - start < half else 0.0
             amplifying = 0.0 if time - start < half else supply
             output = vout if time - start > half + 2e-9 else 0.0
-            rows.append([time, sampling, amplifying, vin, output, high, low, 0.45])
-    rows.append([len(inputs) * PERIOD, supply, 0.0, 0.0, 0.0, 0.0, 0.0, 0.45])
+            rows.append([time, sampling, amplifying, vin, output, high, low, 0.45, vin / SAMPLE_GAIN])
+    rows.append([len(inputs) * PERIOD, supply, 0.0, 0.0, 0.0, 0.0, 0.0, 0.45, 0.0])
     np.savetxt(folder / "residue.txt", np.array(rows))
 
 
 def test_samples_from_a_written_run(tmp_path):
     inputs, residues, decisions = staircase(9)
     write_run(tmp_path, inputs, residues, decisions)
-    read_inputs, read_residues, read_decisions, commons = samples(str(tmp_path / "residue.txt"))
+    read_inputs, read_residues, read_decisions, commons, levels = samples(str(tmp_path / "residue.txt"))
     assert read_inputs == pytest.approx(inputs, abs=1e-12)
+    assert levels == pytest.approx(inputs / SAMPLE_GAIN, abs=1e-12)
     assert read_residues == pytest.approx(residues, abs=1e-12)
     assert list(read_decisions) == list(decisions)
     assert commons == pytest.approx(np.full(9, 0.45))
@@ -129,6 +131,52 @@ def test_main_prints_the_figures(tmp_path, monkeypatch, capsys):
     largest = np.max(np.abs(residues[2:-4][inside]))
     assert float(figures["output_low_v"]) == pytest.approx(0.45 - largest / 2, abs=1e-5)
     assert float(figures["output_high_v"]) == pytest.approx(0.45 + largest / 2, abs=1e-5)
+    assert float(figures["range_v"]) == pytest.approx(STEP / (GAIN - 1), abs=1e-6)
+    assert float(figures["held_full_scale_v"]) == pytest.approx(0.5 * SAMPLE_GAIN, abs=1e-6)
+    expected = ((STEP - OFFSET) / (GAIN - 1) / (0.5 * SAMPLE_GAIN) - 1) * 100
+    assert float(figures["range_margin_pct"]) == pytest.approx(expected, abs=1e-4)
+
+
+def test_range_margin_of_a_known_chain():
+    # (0.45 - 0.003)/0.9 = 0.4967 against 0.49, and (0.45 + 0.003)/0.9 = 0.5033 against 0.48
+    assert range_margin_pct(1.9, 0.45, 0.003, 0.49, -0.48) == pytest.approx((0.4967 / 0.49 - 1) * 100, abs=0.01)
+
+
+@pytest.mark.parametrize("high, low, expected", [
+    (0.50, -0.45, (0.4 / 0.50 - 1) * 100),
+    (0.45, -0.50, (0.4 / 0.50 - 1) * 100),
+])
+def test_range_margin_takes_the_worse_end_in_both_orders(high, low, expected):
+    assert range_margin_pct(1.9, 0.36, 0.0, high, low) == pytest.approx(expected, abs=1e-9)
+
+
+def test_range_margin_sees_a_doubled_step():
+    single = range_margin_pct(1.9, 0.45, 0.0, 0.5, -0.5)
+    double = range_margin_pct(1.9, 0.9, 0.0, 0.5, -0.5)
+    assert single == pytest.approx(0.0, abs=1e-9)
+    assert double == pytest.approx(100.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("gain, step, high, low", [
+    (1.0, 0.45, 0.5, -0.5),
+    (1.9, -0.45, 0.5, -0.5),
+    (1.9, 0.45, -0.5, 0.5),
+])
+def test_range_margin_refuses_bad_figures(gain, step, high, low):
+    with pytest.raises(MeasureError):
+        range_margin_pct(gain, step, 0.0, high, low)
+
+
+def test_held_full_scale_from_a_line():
+    levels = np.linspace(-0.55, 0.55, 12)
+    high, low = held_full_scale(levels, 0.99 * levels + 0.002)
+    assert high == pytest.approx(0.497, abs=1e-9)
+    assert low == pytest.approx(-0.493, abs=1e-9)
+
+
+def test_held_full_scale_refuses_a_narrow_staircase():
+    with pytest.raises(MeasureError):
+        held_full_scale([0.0, 0.1], [0.0, 0.099])
 
 
 def test_missing_file(tmp_path, monkeypatch):
@@ -138,14 +186,14 @@ def test_missing_file(tmp_path, monkeypatch):
 
 
 def test_garbled_file(tmp_path, monkeypatch):
-    (tmp_path / "residue.txt").write_text("0 1.8 0 0.1 0.2 0 0 0\n0.5e-9 1.8 0 x 0.2 0 0 0\n")
+    (tmp_path / "residue.txt").write_text("0 1.8 0 0.1 0.2 0 0 0 0\n0.5e-9 1.8 0 x 0.2 0 0 0 0\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(MeasureError):
         residue.main()
 
 
 def test_file_with_nan(tmp_path, monkeypatch):
-    (tmp_path / "residue.txt").write_text("0 1.8 0 0.1 0.2 0 0 0\n0.5e-9 1.8 0 nan 0.2 0 0 0\n")
+    (tmp_path / "residue.txt").write_text("0 1.8 0 0.1 0.2 0 0 0 0\n0.5e-9 1.8 0 nan 0.2 0 0 0 0\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(MeasureError):
         residue.main()
