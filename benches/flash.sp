@@ -32,24 +32,26 @@ XB      ibias   refp    refn    vbn     top     bot     vdd     0       bias
 * comparators kick T3 and T5. Slice 5 samples a staircase from 50 ohm a
 * side at 0.52 V common mode. Each level starts 2 ns into P1 and is
 * decided by the flash at the end of the next P2. The levels aim at flash
-* inputs from -469 mV to +469 mV in 16 steps of 62.5 mV, through a gain of
-* 1.89 and a DAC step of 0.48 V in each slice, which takes slice 5 up to
-* 4% past full scale.
+* inputs from -3.75 to +3.75 flash steps in half steps, a quarter step
+* from the nearest threshold, through a gain of 1.88 and a DAC step of
+* 0.46 V in each slice. Slice 6 decides -1, 0 and +1 over them, with
+* inputs of either sign under each decision, so its gain and step can be
+* fitted apart. Slice 5 reaches 0.497 V, full scale.
 VS5P    s5p     0       pwl(
-+ 0n 0.26020  62n 0.26020  63n 0.26895  112n 0.26895  113n 0.27770  162n 0.27770
-+ 163n 0.28645  212n 0.28645  213n 0.29520  262n 0.29520  263n 0.49815  312n 0.49815
-+ 313n 0.50690  362n 0.50690  363n 0.51565  412n 0.51565  413n 0.52435  462n 0.52435
-+ 463n 0.53310  512n 0.53310  513n 0.54185  562n 0.54185  563n 0.74480  612n 0.74480
-+ 613n 0.75355  662n 0.75355  663n 0.76230  712n 0.76230  713n 0.77105  762n 0.77105
-+ 763n 0.77980
++ 0n 0.27158  62n 0.27158  63n 0.27971  112n 0.27971  113n 0.28785  162n 0.28785
++ 163n 0.29598  212n 0.29598  213n 0.30411  262n 0.30411  263n 0.68708  312n 0.68708
++ 313n 0.50780  362n 0.50780  363n 0.51593  412n 0.51593  413n 0.52407  462n 0.52407
++ 463n 0.53220  512n 0.53220  513n 0.35292  562n 0.35292  563n 0.73589  612n 0.73589
++ 613n 0.74402  662n 0.74402  663n 0.75215  712n 0.75215  713n 0.76029  762n 0.76029
++ 763n 0.76842
 + )
 VS5N    s5n     0       pwl(
-+ 0n 0.77980  62n 0.77980  63n 0.77105  112n 0.77105  113n 0.76230  162n 0.76230
-+ 163n 0.75355  212n 0.75355  213n 0.74480  262n 0.74480  263n 0.54185  312n 0.54185
-+ 313n 0.53310  362n 0.53310  363n 0.52435  412n 0.52435  413n 0.51565  462n 0.51565
-+ 463n 0.50690  512n 0.50690  513n 0.49815  562n 0.49815  563n 0.29520  612n 0.29520
-+ 613n 0.28645  662n 0.28645  663n 0.27770  712n 0.27770  713n 0.26895  762n 0.26895
-+ 763n 0.26020
++ 0n 0.76842  62n 0.76842  63n 0.76029  112n 0.76029  113n 0.75215  162n 0.75215
++ 163n 0.74402  212n 0.74402  213n 0.73589  262n 0.73589  263n 0.35292  312n 0.35292
++ 313n 0.53220  362n 0.53220  363n 0.52407  412n 0.52407  413n 0.51593  462n 0.51593
++ 463n 0.50780  512n 0.50780  513n 0.68708  562n 0.68708  563n 0.30411  612n 0.30411
++ 613n 0.29598  662n 0.29598  663n 0.28785  712n 0.28785  713n 0.27971  762n 0.27971
++ 763n 0.27158
 + )
 RS5P    s5p     vip5    50
 RS5N    s5n     vin5    50
@@ -105,10 +107,17 @@ CF6     f6      0       10f
 * mean of the two flash inputs, averaged over the same instants, and the
 * spread is the largest input common mode less the smallest.
 .control
+set wr_singlescale
+shell rm -f slice6.txt
 save v(ck2) v(inp) v(inn) v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) v(f6)
 + v(xf.t1) v(xf.t2) v(t3) v(xf.t4) v(t5) v(xf.t6) v(xf.t7)
 + v(xs6.xst.xhp_g) v(xs6.xst.xhn_g)
++ v(p1e) v(p2e) v(vip6) v(vin6) v(d6h) v(d6l)
 tran 0.1n 902n
+
+* slice 6, the mean flash threshold spacing and the stage threshold
+wrdata slice6.txt v(p1e) v(p2e) v(vip6)-v(vin6) v(inp)-v(inn) v(d6h) v(d6l) (v(xf.t7)-v(xf.t1))/3
++ v(t5)-v(t3)
 
 let half = supply/2
 let vd = v(inp) - v(inn)

@@ -3,7 +3,7 @@
 * ==========================================================================
 
 * Comparator k (output F(k-1)) compares VIP - VIN with T(k) - T(8-k), so the
-* thresholds are -3/4, -1/2, -1/4, 0, 1/4, 1/2 and 3/4 of the ladder span.
+* thresholds are -3/4, -1/2, -1/4, 0, 1/4, 1/2 and 3/4 of the taps' span S.
 * The outputs are the comparators' held decisions D, valid for a period.
 * The comparators are the degenerated variant below, whose thresholds hold
 * at the outer taps.

@@ -25,28 +25,36 @@ def falling_edges(time, signal, threshold):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def samples(path):
-    """Held input, residue, decision, output common mode and applied level of every period."""
-    time, sample_phase, amplify_phase, vin, vout, high, low, common, level = read_columns(path, 9)
+def period_instants(time, sample_phase, amplify_phase):
+    """Each sampling instant and the end of the amplifying phase after it, less the lead."""
     supply = np.max(sample_phase)
     if supply < 1.0:
-        raise MeasureError(f"{path}: the sampling phase never rises ({supply:.3g} V)")
-    half = supply / 2
-    instants = falling_edges(time, sample_phase, half)
-    ends = falling_edges(time, amplify_phase, half)
-    inputs, residues, decisions, commons, levels = [], [], [], [], []
+        raise MeasureError(f"the sampling phase never rises ({supply:.3g} V)")
+    instants = falling_edges(time, sample_phase, supply / 2)
+    ends = falling_edges(time, amplify_phase, supply / 2)
+    sampled, ended = [], []
     for instant in instants:
         later = ends[ends > instant]
         if later.size == 0:
             break
-        end = later[0] - LEAD
-        inputs.append(np.interp(instant - LEAD, time, vin))
-        levels.append(np.interp(instant - LEAD, time, level))
-        residues.append(np.interp(end, time, vout))
-        commons.append(np.interp(end, time, common))
-        bits = [np.interp(end, time, bit) > half for bit in (high, low)]
-        decisions.append(int(bits[0]) + int(bits[1]) - 1)
-    return np.array(inputs), np.array(residues), np.array(decisions), np.array(commons), np.array(levels)
+        sampled.append(instant - LEAD)
+        ended.append(later[0] - LEAD)
+    return np.array(sampled), np.array(ended), supply / 2
+
+
+def decisions_at(moments, time, high, low, half):
+    """-1, 0 or +1 from comparators H and L at each moment."""
+    return (np.interp(moments, time, high) > half).astype(int) \
+        + (np.interp(moments, time, low) > half).astype(int) - 1
+
+
+def samples(path):
+    """Held input, residue, decision, output common mode and applied level of every period."""
+    time, sample_phase, amplify_phase, vin, vout, high, low, common, level = read_columns(path, 9)
+    sampled, ended, half = period_instants(time, sample_phase, amplify_phase)
+    return (np.interp(sampled, time, vin), np.interp(ended, time, vout),
+            decisions_at(ended, time, high, low, half), np.interp(ended, time, common),
+            np.interp(sampled, time, level))
 
 
 def fit_residue(inputs, residues, decisions):
