@@ -42,7 +42,7 @@ XCVBN  VBN   VSS  sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8       $ 0.5 pF
 * follower source in ngspice (sidewall term in transient, area term at the
 * operating point), so the well is marked in the layout.
 *
-* The ladder draws about 5.7 uA from REFP_LS into REFN_LS. The REFP sink
+* The ladder draws about 5.5 uA from REFP_LS into REFN_LS. The REFP sink
 * is smaller and the REFN sink larger by that current plus 2 uA, so the
 * followers carry about 38 and 42 uA and their Vgs differ by the 13 mV
 * that the unequal drain voltages of followers and sinks would otherwise

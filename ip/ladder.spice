@@ -8,15 +8,15 @@
 * The taps span S, the last stage's DAC step, where the level shifters
 * give REFP - REFN. A stage-6 transition then moves the flash count by
 * exactly four, so the corrected code keeps monotonic without a penalty
-* on the weights. The taps swing by about 4% of the span with every phase
-* edge (VBN's kick reaches the shifter sinks), so the ends are sized for
-* the threshold spacing at the flash's decision, 0.84 of the shifted span
-* (flash bench).
+* on the weights. The tap differences swing by up to 8% with every phase
+* edge, from the comparators' kick and from VBN's kick on the shifter
+* sinks, so the ends are sized for the threshold spacing at the flash's
+* decision rather than at rest, 0.84 of the shifted span (flash bench).
 XRT    TOP  T8   VSS  sky130_fd_pr__res_high_po  w=1  l=22.7  $ 7.75 kohm with its heads
 XRB    T0   BOT  VSS  sky130_fd_pr__res_high_po  w=1  l=22.7
 
 * ---- segments
-* 10.1 kohm each, 5.6 uA from the level shifters at 0.534 V. The middle
+* 10.1 kohm each, 5.5 uA from the level shifters at 0.534 V. The middle
 * tap sees 24 kohm, a 12 ns time constant with its 500 fF.
 XR8    T8   T7   VSS  sky130_fd_pr__res_high_po  w=1  l=30
 XR7    T7   T6   VSS  sky130_fd_pr__res_high_po  w=1  l=30
