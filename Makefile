@@ -22,7 +22,7 @@ tables:
 	$(PYTHON) design/gmid.py --out build/tables
 
 budget:
-	$(PYTHON) design/budget.py
+	$(PYTHON) design/budget.py design/figures.json
 
 logic: build/logic/adc_cosim
 

@@ -184,10 +184,11 @@ Two commands do all the set-up on a fresh machine of this project's kind
 | `make check` | runs the tests and `signoff run` on each configuration in `signoff/` |
 
 Other targets are `make tables` (gm/ID and delay tables under build/),
-`make budget` (the error budget), `make layout` (the stage's GDS and the
-picture doc/stage_layout.png), `make crossings` (the crossing runs and
-doc/crossings.rst) and `make sim BENCH=residue CORNER=ss_cold` (one bench
-at one corner).
+`make budget` (the error budget and the trade of monotonic weights, from
+the circuit figures in `design/figures.json`), `make layout` (the stage's
+GDS and the picture doc/stage_layout.png), `make crossings` (the crossing
+runs and doc/crossings.rst) and `make sim BENCH=residue CORNER=ss_cold`
+(one bench at one corner).
 
 ## 7. Sign-off
 
