@@ -558,3 +558,41 @@ This gives 0.071% and 0.067% at the two crossings, and a sink margin of
 0.046% at tt, ss_cold and ff_hot, against 0.059% at tt and 0.069% at
 ff_hot before. The VBN kick is 58.8 mV with 21.0 ns recovery at tt
 (single runs on commit 3b8281d).
+
+64. Monotonic weights still cost about 1 dB with the flash step at S/4
+======================================================================
+
+The error budget's behavioural pipeline was run with the flash step at
+one quarter of the last stage's DAC step and at the earlier 1/3.36, over
+300 draws of the measured comparator offsets (make budget on commit
+12a1945, model, stage figures from the residue bench on the extracted
+stage at tt on commit 0c8dff6). With least-squares weights the corrected
+sum still fell 53.8 times over full scale on average (178 at worst) and
+the rounded code 11.0 times, against 80.5 and 20.6 with the earlier step.
+The S/4 step cancels a stage 6 transition only while the flash thresholds
+are evenly spaced, so 10.9 of those falls a seed remain at stage 6. Most
+come from stages 1 to 5. A transition there flips the next stage's
+decision from +1 to -1, worth 2 w(k+1), while its own weight is G w(k+1),
+and the flash count makes up the rest in whole steps or not, depending on
+a flash offset (after a stage 5 transition the last residue sits 1.5 mV
+above the middle threshold). Bounding every transition removes every
+reversal but adds 0.59 mV2 on average and 1.11 mV2 at the 90th
+percentile. With the budget's other terms that gives 46.38 dB mean and
+45.60 dB at the 10th percentile at tt, and 85 of 300 draws under 46 dB,
+where least-squares weights give 47.50 dB. No fix is in the design. The
+S/4 step is still worth 0.7 dB with either kind of weights, and the
+choice between a monotonic code and the 46 dB rows stays open with the
+estimator.
+
+65. Transitions missed by the calibration ramp
+==============================================
+
+The first constrained fit took its bounds from the changes between
+neighbouring points of the calibration ramp. A transition narrower than
+one ramp step never shows alone there, so its bound was missing. At tt
+with the S/4 step, 22, 4, 1, 1 and 0 of 300 draws kept reversals with
+ramps of 2^14, 2^16, 2^18, 2^20 and 2^22 points (make budget's code on
+commit 12a1945, model). The budget now takes its bounds from the exact
+transfer, in which every comparator crossing is solved from the
+piecewise-linear residues, and prints how many draws the ramp's own
+bounds would leave reversed.
