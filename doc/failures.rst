@@ -596,3 +596,32 @@ commit 12a1945, model). The budget now takes its bounds from the exact
 transfer, in which every comparator crossing is solved from the
 piecewise-linear residues, and prints how many draws the ramp's own
 bounds would leave reversed.
+
+66. Code stopped short of full scale
+====================================
+
+A 0 dBFS sine through the whole converter at tt gave codes from 3 to 253
+only, several samples pinned at each end (CI run on commit 1eaaf58). A
+residue stays in range while the stage's input lies within S/(G - 1),
+which the fits put at 0.485, 0.480 and 0.483 V at tt, ss_cold and
+ff_hot, while the S/H delivers 0.497 V at full scale. Past about 0.976 of
+full scale every stage multiplied the excess by G, the flash saturated
+and the last gates left their range. REFP and REFN now sit at 1.69 and
+1.15 V about the same 1.42 V, a difference of 0.54 V for 0.50 V. The
+range is 0.520, 0.518 and 0.522 V, 4.6, 4.3 and 5.0% past the S/H's
+full-scale output (residue bench, single runs on commits 0c8dff6 and
+e925fbe, extracted stage).
+
+67. Ladder ends sized from the taps at rest
+===========================================
+
+The first end segments (l = 19.1) set the taps' span to 0.86 of the
+shifted references, the ratio of the DAC step to REFP - REFN from the
+residue and bias benches, which is 4.00 flash steps at rest. The flash
+bench read 3.93 at tt. The tap differences swing by up to 8% with every
+phase edge, from the comparators' kick and from VBN's kick on the
+shifter sinks, and at the flash's decision the threshold spacing was
+117.7 mV against 114.9 mV at rest (a deck with the taps written out,
+outside the project, on the flash bench's netlist at tt). The ends are
+now l = 22.7, sized at the decision, and read 4.015, 4.033 and 3.955 at
+tt, ss_cold and ff_hot (flash bench, single runs on commit e925fbe).
