@@ -12,6 +12,7 @@ import numpy as np
 BOLTZMANN = 1.380649e-23
 FULL_SCALE = 1.0
 CODES = 256
+MIDDLE_CODE = (CODES - 1) / 2
 LEVEL_DBFS = -0.5
 STAGES = 6
 FLASH_COMPARATORS = 7
@@ -286,7 +287,7 @@ def exact_weights(design):
     stage_weights = lsb_per_volt * design["steps"] / cumulative
     flash_weight = lsb_per_volt * design["flash_step"] / cumulative[-1]
     offset = lsb_per_volt * np.sum(design["offsets"] / cumulative)
-    w0 = CODES / 2 - FLASH_COMPARATORS / 2 * flash_weight - offset
+    w0 = MIDDLE_CODE - FLASH_COMPARATORS / 2 * flash_weight - offset
     return np.array([w0, *stage_weights, flash_weight])
 
 
@@ -294,14 +295,15 @@ def exact_weights(design):
 #  Weights from a slow ramp
 # --------------------------------------------------------------------------
 # The ramp holds points at the centres of equal slices of full scale, and
-# each is aimed at the ideal code 128 + 256 vin.
+# each is aimed at the ideal code 127.5 + 256 vin, whose 127 to 128
+# transition lies at zero as in measure/weights.py.
 
 def ramp(points):
     return FULL_SCALE * ((np.arange(points) + 0.5) / points - 0.5)
 
 
 def ideal_code(vin):
-    return CODES / 2 + CODES / FULL_SCALE * np.asarray(vin)
+    return MIDDLE_CODE + CODES / FULL_SCALE * np.asarray(vin)
 
 
 def ramp_counts(edges, points):
@@ -320,7 +322,7 @@ def normal_equations(columns, counts, input_sums):
     if total < columns.shape[1]:
         raise ValueError(f"{int(total)} ramp points are too few to fit {columns.shape[1]} weights")
     matrix = (columns * (counts / total)[:, None]).T @ columns
-    target = columns.T @ ((CODES / 2 * counts + CODES / FULL_SCALE * input_sums) / total)
+    target = columns.T @ ((MIDDLE_CODE * counts + CODES / FULL_SCALE * input_sums) / total)
     if np.linalg.cond(matrix) > 1e12:
         raise ValueError("the ramp leaves a decision constant, so a weight is undefined")
     return matrix, target

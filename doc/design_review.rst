@@ -546,3 +546,55 @@ reset pulse's falling edge (Design failures, entry 52) and is met.
        that fits. Tracking would need a replica of the stage's charge
        sharing in the shifters. The flash makes no wrong decision at any
        crossing. Best figure 42.9 mV (W/L 5/2).
+
+7. Review of the drawn stage
+============================
+
+The review of the drawn stage checked the pipeline's range from the CI
+run's own fits and worked cases through the plan for the model, the
+estimator, the logic and the flow by arithmetic. Its findings continue
+the numbering. Findings 20 to 22 concern the model, the estimator and
+the CI's time and are covered with those parts. The table below gives
+the others with their runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 18 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - 23
+     - A residue stays in range only while the stage's input lies within
+       S/(G - 1), 0.485, 0.480 and 0.483 V at tt, ss_cold and ff_hot,
+       against the S/H's full-scale output of 0.497 V. A 0 dBFS sine
+       through the whole converter at tt gave codes from 3 to 253 only,
+       so the code did not span 8 bits.
+     - serious
+     - REFP and REFN at 1.69 and 1.15 V, a difference of 0.54 V for
+       0.50 V about the same 1.42 V. The thresholds, the level shifters
+       and the ladder follow (finding 18).
+     - residue bench, range_margin_pct ((S - abs(c))/(G - 1) over the
+       S/H's full-scale output) at every corner and over 10 mismatch
+       samples at tt, goal at least 2%. The overload sweep at amplitude
+       1.00 on the whole converter for codes 0 and 255.
+     - RANGE_RESULT
+   * - 18
+     - The last stage's DAC step was 3.36 flash steps at tt, so a stage-6
+       transition moved the flash count by 3 or 4 and the sum fell by up
+       to 0.49 LSB with exact weights.
+     - serious
+     - Two end segments of 0.77 of a segment each set the span of the
+       ladder's taps to S, so that the flash step is S/4. They are sized
+       at the flash's decision, where the tap differences sit 2.5% wider
+       than at rest (Design failures, entry 67). The stage thresholds
+       T5 - T3 fall with the step to about 0.11 V, the middle of the
+       redundancy.
+     - flash bench, s_over_step (goal 3.9 to 4.1) and threshold_margin_mv
+       (the stage thresholds' distance from the edges of the redundancy,
+       goal at least the 60 mV offset bound) at every corner, and the
+       budget's pipeline over 300 seeds (make budget)
+     - FLASH_RESULT

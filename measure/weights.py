@@ -39,8 +39,12 @@ def weights(sample_gain, stage_gains, stage_steps, flash_step, stage_offsets=Non
         offset_volts += offset / cumulative
     flash_weight = lsb_per_volt * flash_step / cumulative
 
-    # the flash code 0..7 centres on 3.5 steps
-    w0 = CODES / 2 - (FLASH_LEVELS / 2) * flash_weight - lsb_per_volt * offset_volts
+    # The flash code 0..7 centres on 3.5 steps. The half code puts the
+    # 127 to 128 transition at zero input, so both full-scale inputs sit on
+    # a transition and the clamps hold them at 0 and 255. Without it -FS
+    # lies in the middle of code 0 and read as code 1 with a quarter code of
+    # error.
+    w0 = (CODES - 1) / 2 - (FLASH_LEVELS / 2) * flash_weight - lsb_per_volt * offset_volts
     return [w0, *stage_weights, flash_weight]
 
 

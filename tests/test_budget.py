@@ -262,4 +262,4 @@ def test_project_figures_file_is_complete():
         assert design["steps"][-1] / design["flash_step"] == pytest.approx(4.0, abs=0.1)
         assert figures["comment"]
     assert corners["tt"]["estimated"] == []
-    assert {"stage_gain", "stage_step_v"} <= set(corners["ss_cold"]["estimated"])
+    assert set(corners["ss_cold"]["estimated"]) <= {"stage_comparator_sigma_v", "comparator_sigma_v"}

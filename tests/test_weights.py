@@ -33,7 +33,13 @@ def test_ideal_weights():
     values = weights(1.0, [2.0] * 6, [0.5] * 6, 0.125)
     assert values[1:7] == pytest.approx([64, 32, 16, 8, 4, 2])
     assert values[7] == pytest.approx(0.5)
-    assert values[0] == pytest.approx(128 - 1.75)
+    assert values[0] == pytest.approx(127.5 - 1.75)
+
+
+@pytest.mark.parametrize("vin, expected", [(-0.5, 0), (0.5, 255), (-0.499, 0), (0.499, 255),
+                                           (-0.001, 127), (0.001, 128)])
+def test_full_scale_reaches_both_end_codes(vin, expected):
+    assert reconstruct(vin, 1.0, [2.0] * 6, [0.5] * 6, 0.125) == expected
 
 
 @pytest.mark.parametrize("gains", [[1.85] * 6, [1.82, 1.95, 1.88, 1.9, 1.84, 1.93],
@@ -42,7 +48,8 @@ def test_reconstruction_within_one_code(gains):
     sample_gain = 0.93
     steps = [0.95 * g * REFERENCE / 2 for g in gains]
     for vin in np.linspace(-0.49, 0.49, 301):
-        expected = (vin + 0.5) * 256
+        # code k covers k to k + 1 in units of 1/256 of full scale
+        expected = (vin + 0.5) * 256 - 0.5
         code = reconstruct(vin, sample_gain, gains, steps, 0.125)
         assert abs(code - expected) <= 1.0, (vin, code, expected)
 
