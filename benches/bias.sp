@@ -5,6 +5,11 @@ bias levels, start-up from zero and the sink kick on VBN
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../ip/bias.spice
+.include ../ip/sha.spice
+.include ../ip/slice.spice
+.include ../ip/stage.spice
+.include ../ip/comparator.spice
+.include ../ip/flash.spice
 .include ../ip/ladder.spice
 .include ../ip/clockgen.spice
 .include levels.spice
@@ -22,72 +27,60 @@ bias levels, start-up from zero and the sink kick on VBN
 
 * ---- supplies and references
 * The bias has a supply of its own, so its current is read apart from the
-* loads and the clock generator.
+* converter's.
 VDD     vdd     0       dc {vdd}  pwl(0 {vdd*(1-rise)}  1u {vdd})
 VDDL    vddl    0       dc {vdd}  pwl(0 {vdd*(1-rise)}  1u {vdd})
 VREFP   refp    0       dc {refp} pwl(0 {refp*(1-rise)} 1u {refp})
 VREFN   refn    0       dc {refn} pwl(0 {refn*(1-rise)} 1u {refn})
 IBIAS   0       ibias   dc {ibias} pwl(0 {ibias*(1-rise)} 1u {ibias})
 
-XDUT    ibias refp refn vbn top bot vdd 0 bias
-XLAD    top bot t1 t2 t3 t4 t5 t6 t7 0 ladder
+XDUT    ibias refp refn vbn refp_ls refn_ls vdd 0 bias
 
 * ---- clock
 VCLK    clks    0       pulse(0 {vdd*clocked} 10n 0.1n 0.1n 24.9n 50n)
 RCLK    clks    clk     100
 XCG     clk p1 p1b p1e p1r p2 p2b p2e p2r ck1 ck2 vddl 0 clockgen
-* counted line loads of the converter, less the S3 gates below
-CP1     p1      0       150f
-CP2     p2      0       110f
-CP1B    p1b     0       70f
-CP2B    p2b     0       84f
-CP1E    p1e     0       66f
-CP2E    p2e     0       65f
-CP1R    p1r     0       206f
-CP2R    p2r     0       183f
-CCK1    ck1     0       85f
-CCK2    ck2     0       124f
 
-* ---- sink loads of the converter
-* Each of the 14 followers (12 in the stages, 2 in the S/H) with its sink
-* of four mirror units and S3, as in the stage. The follower gate sits at
-* the stage gate common mode and its output at the stage output common
-* mode. In sampling the output is held near 0.52 V by the previous stage
-* (through SG and S1), which 20 kohm to a 0.52 V source stands for. S3 of
-* slices 1, 3, 5 closes in P1, that of slices 2, 4, 6 and the S/H in P2.
-VGATE   gate    0       dc 1.33   pwl(0 {1.33*(1-rise)} 1u 1.33)
-VHOLD   hold    0       dc 0.52   pwl(0 {0.52*(1-rise)} 1u 0.52)
+* ---- converter
+* The S/H, the six slices and the flash, chained as in the converter, load
+* VBN with their 14 sinks and the shifted references with the ladder. The
+* input is held at zero differential and 0.45 V common mode.
+VINP    sinp    0       dc 0.45   pwl(0 {0.45*(1-rise)} 1u 0.45)
+VINN    sinn    0       dc 0.45   pwl(0 {0.45*(1-rise)} 1u 0.45)
+RINP    sinp    vinp    50
+RINN    sinn    vinn    50
 
-.subckt sinkload PA VBN GATE HOLD VDD VSS
-XF      VDD   GATE  OUT   OUT   sky130_fd_pr__nfet_01v8  w=8  l=0.5  ad=2.32 as=2.32 pd=16.58 ps=16.58
-XK1     OUT   VBN   KS    VSS   sky130_fd_pr__nfet_01v8  w=6  l=1    ad=1.74 as=1.74 pd=12.58 ps=12.58
-XK2     OUT   VBN   KS    VSS   sky130_fd_pr__nfet_01v8  w=6  l=1    ad=1.74 as=1.74 pd=12.58 ps=12.58
-XK3     OUT   VBN   KS    VSS   sky130_fd_pr__nfet_01v8  w=6  l=1    ad=1.74 as=1.74 pd=12.58 ps=12.58
-XK4     OUT   VBN   KS    VSS   sky130_fd_pr__nfet_01v8  w=6  l=1    ad=1.74 as=1.74 pd=12.58 ps=12.58
-XS3     KS    PA    VSS   VSS   sky130_fd_pr__nfet_01v8  w=5  l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-RH      OUT   HOLD  20k
-* next stage and well
-COUT    OUT   VSS   650f
-CDNW    OUT   VDD   5f
-.ends sinkload
+XSH     vinp vinn s0p s0n p1 p1b p1e p1r p2 p2b p2r vbn refp refn vddl 0 sha
+XS1     s0p s0n s1p s1n p2 p2b p2e p2r p1 p1b ck2 t3 t5 vbn refp refn d1 d0 vddl 0 slice
+XS2     s1p s1n s2p s2n p1 p1b p1e p1r p2 p2b ck1 t3 t5 vbn refp refn d3 d2 vddl 0 slice
+XS3     s2p s2n s3p s3n p2 p2b p2e p2r p1 p1b ck2 t3 t5 vbn refp refn d5 d4 vddl 0 slice
+XS4     s3p s3n s4p s4n p1 p1b p1e p1r p2 p2b ck1 t3 t5 vbn refp refn d7 d6 vddl 0 slice
+XS5     s4p s4n s5p s5n p2 p2b p2e p2r p1 p1b ck2 t3 t5 vbn refp refn d9 d8 vddl 0 slice
+XS6     s5p s5n s6p s6n p1 p1b p1e p1r p2 p2b ck1 t3 t5 vbn refp refn d11 d10 vddl 0 slice
+XF      s6p s6n refp_ls refn_ls ck2 t3 t5 f0 f1 f2 f3 f4 f5 f6 vddl 0 flash
 
-XL1     p1 vbn gate hold vddl 0 sinkload
-XL2     p1 vbn gate hold vddl 0 sinkload
-XL3     p1 vbn gate hold vddl 0 sinkload
-XL4     p1 vbn gate hold vddl 0 sinkload
-XL5     p1 vbn gate hold vddl 0 sinkload
-XL6     p1 vbn gate hold vddl 0 sinkload
-XL7     p2 vbn gate hold vddl 0 sinkload
-XL8     p2 vbn gate hold vddl 0 sinkload
-XL9     p2 vbn gate hold vddl 0 sinkload
-XL10    p2 vbn gate hold vddl 0 sinkload
-XL11    p2 vbn gate hold vddl 0 sinkload
-XL12    p2 vbn gate hold vddl 0 sinkload
-XL13    p2 vbn gate hold vddl 0 sinkload
-XL14    p2 vbn gate hold vddl 0 sinkload
+* ---- defined start of the SR latches
+.ic v(xs1.xch.la)=0 v(xs1.xch.lb)={vdd} v(xs1.xcl.la)=0 v(xs1.xcl.lb)={vdd}
++   v(xs2.xch.la)=0 v(xs2.xch.lb)={vdd} v(xs2.xcl.la)=0 v(xs2.xcl.lb)={vdd}
++   v(xs3.xch.la)=0 v(xs3.xch.lb)={vdd} v(xs3.xcl.la)=0 v(xs3.xcl.lb)={vdd}
++   v(xs4.xch.la)=0 v(xs4.xch.lb)={vdd} v(xs4.xcl.la)=0 v(xs4.xcl.lb)={vdd}
++   v(xs5.xch.la)=0 v(xs5.xch.lb)={vdd} v(xs5.xcl.la)=0 v(xs5.xcl.lb)={vdd}
++   v(xs6.xch.la)=0 v(xs6.xch.lb)={vdd} v(xs6.xcl.la)=0 v(xs6.xcl.lb)={vdd}
 
-* VBN wire along the pipeline (the converter's estimate)
-CVBN    vbn     0       60f
+* ---- wire loads of the converter (its estimates)
+CWP1    p1      0       60f
+CWP2    p2      0       60f
+CWP1B   p1b     0       60f
+CWP2B   p2b     0       60f
+CWP1E   p1e     0       60f
+CWP2E   p2e     0       60f
+CWP1R   p1r     0       60f
+CWP2R   p2r     0       60f
+CWCK1   ck1     0       60f
+CWCK2   ck2     0       60f
+CWT3    t3      0       40f
+CWT5    t5      0       40f
+CWVBN   vbn     0       60f
 
 * ---- measures
 * The operating point gives the levels and the bias's own supply current.
@@ -99,11 +92,11 @@ CVBN    vbn     0       60f
 * more than 1 mV from its value 24 ns after the edge.
 
 .control
-save v(vbn) v(top) v(bot) v(t3) v(t5) i(vdd) v(p1) v(p2)
+save v(vbn) v(refp_ls) v(refn_ls) v(t3) v(t5) i(vdd) v(p1) v(p2)
 op
 let vbn_op  = v(vbn)
-let top_op  = v(top)
-let bot_op  = v(bot)
+let top_op  = v(refp_ls)
+let bot_op  = v(refn_ls)
 let idd     = -i(vdd)
 if idd < 50u
   echo "error: the operating point has no follower current"
@@ -133,8 +126,8 @@ let vbn_up = -1
 let top_up = -1
 let bot_up = -1
 meas tran vbn_up find v(vbn) at=10u > /dev/null
-meas tran top_up find v(top) at=10u > /dev/null
-meas tran bot_up find v(bot) at=10u > /dev/null
+meas tran top_up find v(refp_ls) at=10u > /dev/null
+meas tran bot_up find v(refn_ls) at=10u > /dev/null
 if vbn_up < 0 or top_up < 0 or bot_up < 0
   echo "error: a start-up measure failed"
   quit 1
