@@ -473,6 +473,25 @@ that covers it.
        9590226), where the same bench at the default reltol moved the
        gate common mode by up to 12 mV from period to period with the
        same decisions.
+   * - R14
+     - The comparator bench fed its inputs from stand-in followers with
+       gates at 1.27 V, 38 mV under the taps, which set its mean offset of
+       -18 mV, and the bias bench loaded VBN with 14 stand-in followers.
+       Both copied the stage's device sizes.
+     - moderate
+     - The comparator bench drives the slice under test from a slice in
+       its amplify phase and moves the driving slice's own DAC references
+       for its search, at a reltol of 1e-4. The bias bench loads the bias
+       with the S/H, the six slices and the flash, chained as in the
+       converter (Design failures, entries 56 to 58).
+     - comparator bench, 50 samples at tt, and bias bench at every corner
+     - Offset mean -22.9 mV, sigma 8.82 mV and 3-sigma bounds of -49.3
+       and 3.6 mV over 50 samples at tt (signoff sim on commit 0e5d4e5).
+       VBN kick 47.5, 46.8 and 46.7 mV with recovery in 18.8, 19.0 and
+       18.9 ns, start-up error 1.9, 32.1 and 0.9 uV at tt, ss_cold and
+       ff_hot (single runs on commit 5f6b056). T5 - T3 reads 133.6, 135.0
+       and 131.5 mV with REFP - REFN at 0.54 V, as it did on the stand-in
+       loads at tt. Both benches use the extracted stage.
 
 6. Open items and their attempts
 ================================

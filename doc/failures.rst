@@ -558,3 +558,81 @@ This gives 0.071% and 0.067% at the two crossings, and a sink margin of
 0.046% at tt, ss_cold and ff_hot, against 0.059% at tt and 0.069% at
 ff_hot before. The VBN kick is 58.8 mV with 21.0 ns recovery at tt
 (single runs on commit 3b8281d).
+
+56. Comparator offset from the inputs' common mode
+==================================================
+
+The comparator bench read a mean offset of -18.1 mV at tt, with a kick of
+22.5 mV at the inputs and 45.1 mV on tap T5. Its stand-in followers,
+with their gates at 1.27 V, held the inputs at 0.470 V, while T3 and T5
+sat at 0.508 V about their middle. The input pair thus ran with more
+overdrive than the reference pair, and the trip point moved by about
+0.5 mV for each mV between the two common modes. Single runs of the bench
+of commit 0c8dff6 at tt, one suspect changed at a time, gave the offsets
+in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20
+
+   * - Change to the bench
+     - Offset, mV
+   * - none
+     - -18.12
+   * - a copy of the D inverter on the other SR latch side
+     - -18.12
+   * - 100 pF on both inputs and both taps, so that nothing is kicked
+     - -19.05
+   * - gates at 1.309 V, so that the inputs sit at the taps' 0.508 V
+     - -0.78
+   * - the same with 100 pF on both inputs and both taps
+     - -0.03
+   * - 100 pF on both inputs and both taps, gates at 1.29 and 1.33 V
+     - -9.66 and 11.73
+   * - 100 pF on the taps only, and on the inputs only
+     - -1.79 and -33.20
+
+The unequal loads of the latch sides (Q, QB and the SR latch that drives
+D) leave no offset that these runs can see, and kickback moves it by less
+than 1 mV as long as both inputs and both taps are kicked. Kicked alone,
+the inputs and the taps each lose 8 to 10 mV of differential at the
+decision, which is why either 100 pF on its own moves the offset far. The
+cause is the common-mode difference, which a run of that bench with VGP,
+VGN and the deck's gate level at 1.309 V shows. The comparator is left as
+it is, and the bench now drives it from a stage (entries 57 and 58).
+
+57. Comparator bench on the default tolerance
+=============================================
+
+The comparator bench now drives the slice under test from a slice in its
+amplify phase and holds the whole search in one transient. At the default
+reltol it read an offset of -13.0 mV at tt, against -21.7 mV at a reltol
+of 1e-4. At the default reltol the figure also moved with the largest
+time step (-20.7, -19.4 and -20.0 mV at 0.2, 0.1 and 0.05 ns), while at
+1e-4 it held within 0.1 mV between 1 and 2 ns. A reltol of 5e-4, and
+one of 3e-4 with a 2 ns step, left the trip point moving by more than 0.2 mV from one search step to
+the next, so the decision 0.2 mV above it fell the wrong way. The charge
+that the default tolerance loses on the driving stage's floating gates
+moves its output common mode, as on the start-up bench (entry 54). The
+bench runs at a reltol of 1e-4 (single runs outside the project's files,
+on the deck of commit 0e5d4e5 with the extracted stage). A sample then
+takes 53 s of CPU, over the 30 s aimed at, and 26 s at the default reltol
+gave the wrong figure.
+
+58. Stage outputs below the stage comparators' taps
+===================================================
+
+With the stage as driver, the comparator's mean offset at tt grew from
+-18.1 to -21.7 mV. A scratch run of the driving slice over seven periods
+at a reltol of 1e-4 (extracted stage, tt) put its gates at 1.262 V and
+its outputs at 0.476 V once settled, while T3 and T5 sat at 0.508 V about
+their middle, 32 mV higher. The first period after the operating point
+read 1.251 V at the gates, so the bench discards two decisions before its
+search. The flash bench's ladder sits 3.1 mV from the flash inputs at
+tt (single run on commit 0c8dff6), but it reads the middle tap at the
+flash's decisions, where eleven comparators have kicked the ladder and
+its taps are 21 mV under the operating point. The stage comparators'
+taps T3 and T5 carry the kick of the converter's nineteen comparators,
+and the comparator bench's taps that of its four. The offset stays well
+inside the redundancy of plus or minus a quarter of the reference, and
+the ladder and the shifters are left as they are.

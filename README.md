@@ -137,6 +137,15 @@ CI. A threshold bench run once outside the project's files, on the
 schematic, gave them an offset sigma of 10.4 mV over 112 comparators at
 tt.
 
+The comparator bench has since been rebuilt, so that a slice in its
+amplify phase drives the slice under test (design review, row R14). Its
+50 samples at tt give a mean offset of -22.9 mV, a sigma of 8.82 mV and
+3-sigma bounds of -49.3 and 3.6 mV, inside the 60 mV row and the 10 mV
+goal (signoff sim of the comparator bench on commit 0e5d4e5, extracted
+stage in both slices). The mean comes from the stage outputs' common
+mode, 32 mV under the taps (Design failures, entry 58). No CI run has
+been made on the new bench.
+
 ## 4. Corners, crossings and mismatch
 
 Each block's shortest bench ran once at the crossings that the
@@ -171,6 +180,19 @@ each is given below.
 | tt | 803 | 29774 |
 | ss_cold | 773 | 30111 |
 | ff_hot | 734 | 28355 |
+
+The comparator and bias benches have since moved onto the IP's own
+slices (design review, row R14), which makes them slower. The table below
+gives the CPU time of one run of each on one thread, before on commit
+0c8dff6 and after on commits 0e5d4e5 and 5f6b056. The comparator bench's
+50 samples at tt took 23 minutes of wall time on two jobs.
+
+| Bench | Corner | Before (s) | After (s) |
+|---|---|---|---|
+| comparator, one sample | tt | 14 | 53 |
+| bias | tt | 19 | 177 |
+| bias | ss_cold | | 263 |
+| bias | ff_hot | | 127 |
 
 ## 6. Use
 
