@@ -616,7 +616,7 @@ that the default tolerance loses on the driving stage's floating gates
 moves its output common mode, as on the start-up bench (entry 54). The
 bench runs at a reltol of 1e-4 (single runs outside the project's files,
 on the deck of commit 0e5d4e5 with the extracted stage). A sample then
-takes 53 s of CPU, over the 30 s aimed at, and 26 s at the default reltol
+takes 53 s of CPU, over the 30 s aimed at, and the 28 s at the default reltol
 gave the wrong figure.
 
 58. Stage outputs below the stage comparators' taps
