@@ -10,7 +10,7 @@ BENCH    ?= residue
 CORNER   ?= tt
 JOBS     ?= $(shell nproc)
 
-.PHONY: all tables budget logic adc sim crossings test check clean
+.PHONY: all tables budget logic adc sim crossings overload test check clean
 
 all: tables logic stage-gds
 
@@ -62,6 +62,13 @@ crossings: all
 	$(SIGNOFF) run design/crossings.toml --out build/crossings -j $(JOBS); status=$$?; \
 	$(PYTHON) design/crossings.py --spec build/crossings/spec --out doc/crossings.rst \
 	    --run "make crossings on $$(git rev-parse --short HEAD)" && exit $$status
+
+# The whole converter at three corners, about 25 CPU minutes each. A
+# corner whose run fails is still named in the document, without figures.
+overload: all
+	$(SIGNOFF) sim design/overload.toml overload --corner tt,ss_cold,ff_hot --samples 0 -j 3 \
+	    --out build/overload; status=$$?; \
+	$(PYTHON) design/overload.py --runs build/overload/spec/overload --out doc/overload.rst && exit $$status
 
 # --------------------------------------------------------------------------
 #  Tests and sign-off

@@ -64,7 +64,7 @@ Rclock   clock_src clk 100
 """
 
 
-def simulate(folder, name, deck):
+def simulate(folder, name, deck, timeout=1800):
     path = os.path.join(folder, name + ".sp")
     with open(path, "w") as handle:
         handle.write(deck)
@@ -73,7 +73,7 @@ def simulate(folder, name, deck):
     log = os.path.join(folder, name + ".log")
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT, timeout=1800)
+                                stderr=subprocess.STDOUT, timeout=timeout)
     text = open(log).read()
     if result.returncode != 0 or re.search(r"^Error|fatal|Timestep too small", text, re.M | re.I):
         raise MeasureError(f"ngspice failed on {name}; see {log}")
@@ -160,27 +160,44 @@ def block_figures(folder, vdd):
 
 
 # --------------------------------------------------------------------------
+#  Weights and logic
+# --------------------------------------------------------------------------
+
+def calibrate(folder, vdd):
+    """Weights from the block runs, written to weights.hex for the logic."""
+    sample_gain, fitted, flash_step = block_figures(folder, vdd)
+    stage_gains = [fitted["gain"]] * STAGES
+    stage_steps = [fitted["step"]] * STAGES
+    stage_offsets = [fitted["offset"]] * STAGES
+    words = quantise(weights(sample_gain, stage_gains, stage_steps, flash_step, stage_offsets))
+    with open(os.path.join(folder, "weights.hex"), "w") as handle:
+        handle.write("\n".join(hex_words(words)) + "\n")
+    return sample_gain, fitted, flash_step
+
+
+def compile_logic(folder):
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", os.path.join(folder, "adc_cosim"),
+                               os.path.join(ROOT, "rtl", "adc_cosim.sv"),
+                               os.path.join(ROOT, "rtl", "adc_correct.sv")],
+                              capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise MeasureError(f"iverilog failed: {compiled.stderr.strip()}")
+
+
+# --------------------------------------------------------------------------
 #  Whole converter
 # --------------------------------------------------------------------------
 
-def converter_deck():
-    frequency = SIGNAL_BIN / POINTS / PERIOD
-    amplitude = FULL_SCALE * 10 ** (LEVEL_DBFS / 20) / 4
-    stop = (SETTLE_PERIODS + POINTS) * PERIOD
-    start = SETTLE_PERIODS * PERIOD
-    stages = [f"d{index}" for index in range(12)]
-    flash = [f"f{index}" for index in range(7)]
-    analog = ["clk", "reset_src", *stages, *flash]
+STAGE_DECISIONS = [f"d{index}" for index in range(12)]
+FLASH_DECISIONS = [f"f{index}" for index in range(7)]
+
+
+def converter_block():
+    """The converter on inp and inn, its logic and the solver options."""
+    analog = ["clk", "reset_src", *STAGE_DECISIONS, *FLASH_DECISIONS]
     digital = [f"{name}_digital" for name in analog]
     codes = [f"code{index}" for index in reversed(range(8))]
-    return preamble("whole converter, coherent sine") + f"""
-* sine at {SIGNAL_BIN}/{POINTS} of fs, {LEVEL_DBFS} dBFS, 100 ohm differential source
-Vinp inp_src 0 sin({COMMON_MODE} {amplitude:.6f} {frequency:.8g} 0 0 0)
-Vinn inn_src 0 sin({COMMON_MODE} {-amplitude:.6f} {frequency:.8g} 0 0 0)
-Rinp inp_src inp 50
-Rinn inn_src inn 50
-
-Xadc inp inn clk ibias refp refn vdd 0 {" ".join(stages)} {" ".join(flash)} adc
+    return f"""Xadc inp inn clk ibias refp refn vdd 0 {" ".join(STAGE_DECISIONS)} {" ".join(FLASH_DECISIONS)} adc
 
 * correction logic in Icarus, released after two periods
 * The first node of a d_cosim vector is its most significant bit.
@@ -197,7 +214,22 @@ Alogic [{" ".join(digital)}]
 * leaves charge errors on the S/H's floating nodes that read as a third
 * harmonic of -37 dBc at ff_hot.
 .options klu xtrtol=7 reltol=3e-4
-.save i(Vdd) {" ".join(f"v({name})" for name in stages + flash)}
+"""
+
+
+def converter_deck():
+    frequency = SIGNAL_BIN / POINTS / PERIOD
+    amplitude = FULL_SCALE * 10 ** (LEVEL_DBFS / 20) / 4
+    stop = (SETTLE_PERIODS + POINTS) * PERIOD
+    start = SETTLE_PERIODS * PERIOD
+    return preamble("whole converter, coherent sine") + f"""
+* sine at {SIGNAL_BIN}/{POINTS} of fs, {LEVEL_DBFS} dBFS, 100 ohm differential source
+Vinp inp_src 0 sin({COMMON_MODE} {amplitude:.6f} {frequency:.8g} 0 0 0)
+Vinn inn_src 0 sin({COMMON_MODE} {-amplitude:.6f} {frequency:.8g} 0 0 0)
+Rinp inp_src inp 50
+Rinn inn_src inn 50
+
+{converter_block()}.save i(Vdd) {" ".join(f"v({name})" for name in STAGE_DECISIONS + FLASH_DECISIONS)}
 .tran 0.1n {stop:.5g} 0 1n
 .control
 run
@@ -209,7 +241,8 @@ rusage traniter tranpoints
 """
 
 
-def read_codes(folder):
+def read_code_lines(folder):
+    """Every code that the logic registered after reset, in order."""
     path = os.path.join(folder, "codes.txt")
     if not os.path.isfile(path):
         raise MeasureError("the logic wrote no codes.txt")
@@ -222,6 +255,11 @@ def read_codes(folder):
             codes.append(int(fields[-1]))
         except ValueError:
             raise MeasureError(f"codes.txt: unreadable line {line.strip()!r}") from None
+    return np.array(codes, dtype=int)
+
+
+def read_codes(folder):
+    codes = read_code_lines(folder)
     if len(codes) < POINTS:
         raise MeasureError(f"codes.txt holds {len(codes)} codes, fewer than {POINTS}")
     return np.array(codes[-POINTS:], dtype=float)
@@ -231,20 +269,8 @@ def main():
     folder = run_folder()
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
 
-    sample_gain, fitted, flash_step = block_figures(folder, vdd)
-    stage_gains = [fitted["gain"]] * STAGES
-    stage_steps = [fitted["step"]] * STAGES
-    stage_offsets = [fitted["offset"]] * STAGES
-    words = quantise(weights(sample_gain, stage_gains, stage_steps, flash_step, stage_offsets))
-    with open(os.path.join(folder, "weights.hex"), "w") as handle:
-        handle.write("\n".join(hex_words(words)) + "\n")
-
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", os.path.join(folder, "adc_cosim"),
-                               os.path.join(ROOT, "rtl", "adc_cosim.sv"),
-                               os.path.join(ROOT, "rtl", "adc_correct.sv")],
-                              capture_output=True, text=True)
-    if compiled.returncode != 0:
-        raise MeasureError(f"iverilog failed: {compiled.stderr.strip()}")
+    sample_gain, fitted, flash_step = calibrate(folder, vdd)
+    compile_logic(folder)
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     output = simulate(folder, "converter", converter_deck())

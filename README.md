@@ -186,8 +186,19 @@ Two commands do all the set-up on a fresh machine of this project's kind
 Other targets are `make tables` (gm/ID and delay tables under build/),
 `make budget` (the error budget), `make layout` (the stage's GDS and the
 picture doc/stage_layout.png), `make crossings` (the crossing runs and
-doc/crossings.rst) and `make sim BENCH=residue CORNER=ss_cold` (one bench
+doc/crossings.rst), `make overload` (the overload sweep and
+doc/overload.rst) and `make sim BENCH=residue CORNER=ss_cold` (one bench
 at one corner).
+
+`make overload` runs the whole converter, with the extracted stage and
+the correction logic in Icarus, at tt, ss_cold and ff_hot through
+`signoff sim` of design/overload.toml, outside CI. It holds overloads of
+1.00 to 1.20 times full scale in steps of 0.02, of both signs, each
+followed by half of full scale of the other sign, and records for each
+case the highest net, the highest follower gate, the codes and the
+samples to recover. design/overload.py then writes doc/overload.rst from
+the runs, misses included. The weights come from the adc bench's block
+runs at each corner. A run takes about 130 periods of the converter.
 
 ## 7. Sign-off
 
