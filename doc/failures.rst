@@ -558,3 +558,29 @@ This gives 0.071% and 0.067% at the two crossings, and a sink margin of
 0.046% at tt, ss_cold and ff_hot, against 0.059% at tt and 0.069% at
 ff_hot before. The VBN kick is 58.8 mV with 21.0 ns recovery at tt
 (single runs on commit 3b8281d).
+
+60. Code 0 missed at full scale
+===============================
+
+The overload sweep at tt on commit 8f06b78 (whole converter, extracted
+stage) gave code 1, not 0, for a held input of minus full scale, and 255
+for plus full scale. Both ends were reached at 1.02 times full scale. The
+recovery levels of plus and minus 0.25 V read codes 191 and 65, 126 codes
+apart against 128, so the corrected code's gain is 1.6% low. A copy of the
+sweep's deck with two amplitudes, which also wrote the decisions and the
+S/H outputs, rebuilt every code from the decisions and the weights. It
+held 0.2458 V at the S/H output for a 0.25 V input, where the adc bench's
+block run holds 0.2487 V, so the S/H's gain is 0.983 in the whole
+converter against the 0.994 that the weights take from the block run. The
+held gate difference is already 0.2499 V against 0.2528 V, so the two part
+as the S/H goes into hold. The block run drives the S/H and two slices
+without the clock loads of slices 3 to 6 and the phase wire loads of the
+converter. One ns after the clock's falling edge its P2 stood at 1.2 V,
+where the converter's had not begun to rise. The same block deck with
+the overrange bench's lumped loads of slices 3 to 6 and the converter's
+wire loads gave a sample gain of 0.975. Without the logic and xtrtol, and
+with the block run at a reltol of 3e-4, the gains moved by 0.15% at
+most. These diagnostic runs were single runs at tt outside signoff, on the
+decks that signoff wrote. No fix is made here, as the block run sets the
+adc bench's weights and figures. The sample gain must come from the S/H as
+the whole converter clocks it, and lumped loads do not stand in for that.

@@ -198,7 +198,7 @@ followed by half of full scale of the other sign, and records for each
 case the highest net, the highest follower gate, the codes and the
 samples to recover. design/overload.py then writes doc/overload.rst from
 the runs, misses included. The weights come from the adc bench's block
-runs at each corner. A run takes about 130 periods of the converter.
+runs at each corner. A corner's run holds 126 periods of the converter.
 
 ## 7. Sign-off
 
