@@ -44,9 +44,11 @@ XCG     clk p1 p1b p1e p1r p2 p2b p2e p2r ck1 ck2 vddl 0 clockgen
 * ---- converter
 * The S/H, the six slices and the flash, chained as in the converter, load
 * VBN with their 14 sinks and the shifted references with the ladder. The
-* input is held at zero differential and 0.45 V common mode.
-VINP    sinp    0       dc 0.45   pwl(0 {0.45*(1-rise)} 1u 0.45)
-VINN    sinn    0       dc 0.45   pwl(0 {0.45*(1-rise)} 1u 0.45)
+* input is held at 0.35 V differential and 0.45 V common mode, which sends
+* the six stages through decisions of every value, so the kick run also
+* gives the stages' DAC step against the flash step.
+VINP    sinp    0       dc 0.625  pwl(0 {0.625*(1-rise)} 1u 0.625)
+VINN    sinn    0       dc 0.275  pwl(0 {0.275*(1-rise)} 1u 0.275)
 RINP    sinp    vinp    50
 RINN    sinn    vinn    50
 
@@ -93,6 +95,11 @@ CWVBN   vbn     0       60f
 
 .control
 save v(vbn) v(refp_ls) v(refn_ls) v(t3) v(t5) i(vdd) v(p1) v(p2)
++ v(p1e) v(p2e) v(xf.t1) v(xf.t7) v(s0p) v(s0n) v(s1p) v(s1n) v(s2p) v(s2n)
++ v(s3p) v(s3n) v(s4p) v(s4n) v(s5p) v(s5n) v(s6p) v(s6n) v(d0) v(d1) v(d2)
++ v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11)
+set wr_singlescale
+shell rm -f stages.txt
 op
 let vbn_op  = v(vbn)
 let top_op  = v(refp_ls)
@@ -150,6 +157,11 @@ alterparam rise = 0
 alterparam clocked = 1
 reset
 tran 20p 260n 0 100p
+* each stage's input and output, its decisions H and L, and the mean
+* flash threshold spacing
+wrdata stages.txt v(p1e) v(p2e) v(s0p)-v(s0n) v(s1p)-v(s1n) v(s2p)-v(s2n)
++ v(s3p)-v(s3n) v(s4p)-v(s4n) v(s5p)-v(s5n) v(s6p)-v(s6n) v(d1) v(d0) v(d3) v(d2)
++ v(d5) v(d4) v(d7) v(d6) v(d9) v(d8) v(d11) v(d10) (v(xf.t7)-v(xf.t1))/3
 let kick = 0
 let recovery = 0
 let bad = 0

@@ -24,8 +24,12 @@ LEVEL_DBFS = -0.5
 COMMON_MODE = 0.45
 BLOCK_LEVELS = 25
 WARMUP_PERIODS = 2
-TAPS = ["xflash.t1", "xflash.t2", "t3", "xflash.t4", "t5", "xflash.t6", "xflash.t7"]
-BLOCK_NODES = ["inp", "inn", "s0p", "s0n", "s1p", "s1n", "dh", "dl", *TAPS]
+TAPS = ["xadc.xflash.t1", "xadc.xflash.t2", "xadc.t3", "xadc.xflash.t4", "xadc.t5", "xadc.xflash.t6",
+        "xadc.xflash.t7"]
+# S/H output, slice 1's output and its decisions H (D1) and L (D0)
+BLOCK_NODES = ["inp", "inn", "xadc.s0p", "xadc.s0n", "xadc.s1p", "xadc.s1n", "d1", "d0", *TAPS]
+STAGE_DECISIONS = [f"d{index}" for index in range(12)]
+FLASH_DECISIONS = [f"f{index}" for index in range(7)]
 SPICE_INIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -64,7 +68,7 @@ Rclock   clock_src clk 100
 """
 
 
-def simulate(folder, name, deck, timeout=1800):
+def simulate(folder, name, deck):
     path = os.path.join(folder, name + ".sp")
     with open(path, "w") as handle:
         handle.write(deck)
@@ -73,7 +77,7 @@ def simulate(folder, name, deck, timeout=1800):
     log = os.path.join(folder, name + ".log")
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT, timeout=timeout)
+                                stderr=subprocess.STDOUT)
     text = open(log).read()
     if result.returncode != 0 or re.search(r"^Error|fatal|Timestep too small", text, re.M | re.I):
         raise MeasureError(f"ngspice failed on {name}; see {log}")
@@ -109,12 +113,11 @@ Vinn inn_src 0 pwl({' '.join(points_n)})
 Rinp inp_src inp 50
 Rinn inn_src inn 50
 
-Xclock clk P1 P1B P1E P1R P2 P2B P2E P2R CK1 CK2 vdd 0 clockgen
-Xbias  ibias refp refn vbn refp_ls refn_ls vdd 0 bias
-Xflash s2p s2n refp_ls refn_ls CK2 t3 t5 f0 f1 f2 f3 f4 f5 f6 vdd 0 flash
-Xsample inp inn s0p s0n P1 P1B P1E P1R P2 P2B P2R vbn refp refn vdd 0 sha
-Xslice1 s0p s0n s1p s1n P2 P2B P2E P2R P1 P1B CK2 t3 t5 vbn refp refn dh dl vdd 0 slice
-Xslice2 s1p s1n s2p s2n P1 P1B P1E P1R P2 P2B CK1 t3 t5 vbn refp refn dh2 dl2 vdd 0 slice
+* The whole converter, read at the S/H and slice 1. The S/H's gain follows
+* the clock lines' load, and the S/H with two slices alone read it 1.1%
+* higher than the converter gives, which cost a code at each end of the
+* range.
+Xadc inp inn clk ibias refp refn vdd 0 {" ".join(STAGE_DECISIONS)} {" ".join(FLASH_DECISIONS)} adc
 
 .save {" ".join(f"v({name})" for name in BLOCK_NODES)}
 * floating capacitor nodes need the tighter reltol to hold their charge
@@ -146,10 +149,10 @@ def block_figures(folder, vdd):
     held_at = ends - 1e-9
     amplified_at = ends + PERIOD / 2 - 1e-9
     inputs = at("inp", sampled) - at("inn", sampled)
-    held = at("s0p", held_at) - at("s0n", held_at)
-    residues = at("s1p", amplified_at) - at("s1n", amplified_at)
-    decisions = (at("dh", amplified_at) > vdd / 2).astype(int) \
-        + (at("dl", amplified_at) > vdd / 2).astype(int) - 1
+    held = at("xadc.s0p", held_at) - at("xadc.s0n", held_at)
+    residues = at("xadc.s1p", amplified_at) - at("xadc.s1n", amplified_at)
+    decisions = (at("d1", amplified_at) > vdd / 2).astype(int) \
+        + (at("d0", amplified_at) > vdd / 2).astype(int) - 1
 
     sample_gain = float(np.polyfit(inputs, held, 1)[0])
     fitted = fit_residue(held, residues, decisions)
@@ -187,10 +190,6 @@ def compile_logic(folder):
 # --------------------------------------------------------------------------
 #  Whole converter
 # --------------------------------------------------------------------------
-
-STAGE_DECISIONS = [f"d{index}" for index in range(12)]
-FLASH_DECISIONS = [f"f{index}" for index in range(7)]
-
 
 def converter_block():
     """The converter on inp and inn, its logic and the solver options."""

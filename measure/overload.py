@@ -330,7 +330,7 @@ def main():
     schedule = plan(sweep)
     # signoff's minutes bound the run, as its length follows the sweep
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    output = simulate(folder, "overload", overload_deck(schedule), timeout=None)
+    output = simulate(folder, "overload", overload_deck(schedule))
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
     references, records = results(folder, schedule)
