@@ -50,6 +50,28 @@ CwireP1R P1R VSS 60f
 CwireP2R P2R VSS 60f
 CwireCK1 CK1 VSS 60f
 CwireCK2 CK2 VSS 60f
+* estimate: decision lines to the correction logic, as the benches take
+* them. Unloaded, the comparators' output inverters rose 61 mV above VDD
+* through their own gate-drain capacitance.
+CwireD0  D0  VSS 10f
+CwireD1  D1  VSS 10f
+CwireD2  D2  VSS 10f
+CwireD3  D3  VSS 10f
+CwireD4  D4  VSS 10f
+CwireD5  D5  VSS 10f
+CwireD6  D6  VSS 10f
+CwireD7  D7  VSS 10f
+CwireD8  D8  VSS 10f
+CwireD9  D9  VSS 10f
+CwireD10 D10 VSS 10f
+CwireD11 D11 VSS 10f
+CwireF0  F0  VSS 10f
+CwireF1  F1  VSS 10f
+CwireF2  F2  VSS 10f
+CwireF3  F3  VSS 10f
+CwireF4  F4  VSS 10f
+CwireF5  F5  VSS 10f
+CwireF6  F6  VSS 10f
 * estimate: threshold taps and VBN reach every slice
 CwireT3  T3  VSS 40f
 CwireT5  T5  VSS 40f
