@@ -474,24 +474,26 @@ that covers it.
        gate common mode by up to 12 mV from period to period with the
        same decisions.
    * - R14
-     - The comparator bench fed its inputs from stand-in followers with
-       gates at 1.27 V, 38 mV under the taps, which set its mean offset of
-       -18 mV, and the bias bench loaded VBN with 14 stand-in followers.
-       Both copied the stage's device sizes.
+     - The stage comparator read a mean offset of -18 mV at tt, with
+       3-sigma bounds of -44.0 and 8.1 mV over 50 samples and a kick of
+       33 mV on T5 against 18 mV at the inputs (CI run on commit
+       a6b51ef). Its bench fed the inputs from stand-in followers, and the
+       bias bench loaded VBN with 14 stand-in followers, both copying the
+       stage's device sizes.
      - moderate
-     - The comparator bench drives the slice under test from a slice in
-       its amplify phase and moves the driving slice's own DAC references
-       for its search, at a reltol of 1e-4. The bias bench loads the bias
-       with the S/H, the six slices and the flash, chained as in the
-       converter (Design failures, entries 56 to 58).
+     - Single runs that each changed one suspect traced the offset to the
+       input pair working 38 mV under the reference pair's common mode,
+       not to unequal loads or kickback (Design failures, entry 56), so
+       the comparator is unchanged. The comparator bench now drives the
+       slice under test from a slice in its amplify phase and moves the
+       driving slice's own DAC references for its search, at a reltol of
+       1e-4. The bias bench loads the bias with the S/H, the six slices
+       and the flash, chained as in the converter (entries 57 and 58).
      - comparator bench, 50 samples at tt, and bias bench at every corner
-     - Offset mean -22.9 mV, sigma 8.82 mV and 3-sigma bounds of -49.3
-       and 3.6 mV over 50 samples at tt (signoff sim on commit 0e5d4e5).
-       VBN kick 47.5, 46.8 and 46.7 mV with recovery in 18.8, 19.0 and
-       18.9 ns, start-up error 1.9, 32.1 and 0.9 uV at tt, ss_cold and
-       ff_hot (single runs on commit 5f6b056). T5 - T3 reads 133.6, 135.0
-       and 131.5 mV with REFP - REFN at 0.54 V, as it did on the stand-in
-       loads at tt. Both benches use the extracted stage.
+     - A copy of the D inverter on the other latch side left the offset at
+       -18.12 mV, 100 pF on inputs and taps (no kick) gave -19.05 mV, and
+       inputs at the taps' 0.508 V gave -0.78 mV (comparator bench, single
+       runs on commit 0c8dff6 with one change each). COMPARATOR_RESULT
 
 6. Open items and their attempts
 ================================
@@ -617,3 +619,18 @@ the others with their runs.
        goal at least the 60 mV offset bound) at every corner, and the
        budget's pipeline over 300 seeds (make budget)
      - FLASH_RESULT
+   * - 19
+     - Beyond x* = S/(G - 1) each stage multiplies the excess by G, so
+       the last stages overload well before the first two, and the
+       overrange bench (S/H and two slices) cannot give the converter's
+       rating.
+     - serious
+     - A sweep of the whole converter (make overload, outside CI) from 1.00
+       to 1.20 of full scale in steps of 0.02, both signs, at the three
+       corners, records the highest net, which gate it is and the samples
+       to recover after each overload, in the overload document in doc/.
+       The weights read the S/H and slice 1 inside the whole converter,
+       where the S/H's gain is 1.1% lower than with two slices alone
+       (Design failures, entry 63).
+     - make overload on the whole converter with the extracted stage
+     - OVERLOAD_RESULT

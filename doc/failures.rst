@@ -728,3 +728,26 @@ most. These diagnostic runs were single runs at tt outside signoff, on the
 decks that signoff wrote. No fix is made here, as the block run sets the
 adc bench's weights and figures. The sample gain must come from the S/H as
 the whole converter clocks it, and lumped loads do not stand in for that.
+
+64. Decision runs on the wrong side of the trip point
+=====================================================
+
+The comparator bench's sample 22 of 50 at tt stopped with no decision
+time, so the offset rows had no figure and the sign-off failed (CI run on
+commit be34d6f). Its bisection bracketed the trip point within 0.12 mV
+of search, yet both decision runs, 0.2 mV above and below the bracket's
+middle, decided low. The bench holds its search in one transient, and the
+trip point moves by up to 0.3 mV with the decisions before it. The
+decision runs now start 0.2 mV past the end of the bracket that decided
+the same way, and the same sample then gave 1.65 ns (its deck rerun
+outside the project with that change).
+
+65. Range print that voided the planted fault
+=============================================
+
+With the planted stack-switch fault the residue bench fits a gain of
+0.055, and the range margin's check of the gain stopped the post script,
+so the gain row had no figure and the fault was not seen to fail it (CI
+run on commit be34d6f). The bench now prints the gain and leaves out the
+range when the gain is at most 1, so the gain row fails on its figure and
+the range rows fail as not measured.

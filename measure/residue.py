@@ -3,6 +3,7 @@
 # ==========================================================================
 
 import os
+import sys
 
 import numpy as np
 
@@ -139,9 +140,14 @@ def main():
         emit(name, fit[name])
     emit("memory_pct", memory_pct(residues, inputs, fit["gain"]))
     held_high, held_low = held_full_scale(applied[staircase], inputs[staircase])
-    emit("range_v", fit["step"] / (fit["gain"] - 1))
     emit("held_full_scale_v", max(held_high, -held_low))
-    emit("range_margin_pct", range_margin_pct(fit["gain"], fit["step"], fit["offset"], held_high, held_low))
+    # A broken stage still prints its gain, so that its row fails on it.
+    # Its range is not printed, and the range rows fail as not measured.
+    if fit["gain"] > 1 and fit["step"] > 0:
+        emit("range_v", fit["step"] / (fit["gain"] - 1))
+        emit("range_margin_pct", range_margin_pct(fit["gain"], fit["step"], fit["offset"], held_high, held_low))
+    else:
+        print(f"note: no range with a gain of {fit['gain']:.4g} and a step of {fit['step']:.4g} V", file=sys.stderr)
     # the S/H's own memory, which the stage's figure leaves out
     emit("held_difference_mv", (inputs[-3] - inputs[-1]) * 1e3)
     emit("levels", inputs[staircase].size)

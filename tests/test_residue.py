@@ -197,3 +197,17 @@ def test_file_with_nan(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(MeasureError):
         residue.main()
+
+
+def test_broken_stage_prints_its_gain_and_no_range(tmp_path, monkeypatch, capsys):
+    inputs = np.concatenate([[0, 0], np.linspace(-0.56, 0.56, 34), [0.55, 0.2, -0.55, 0.2]])
+    decisions = decide(inputs)
+    residues = 0.05 * inputs - decisions * 0.01
+    write_run(tmp_path, inputs, residues, decisions)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    residue.main()
+    captured = capsys.readouterr()
+    figures = dict(line.split(" = ") for line in captured.out.splitlines())
+    assert float(figures["gain"]) == pytest.approx(0.05, abs=1e-6)
+    assert "range_margin_pct" not in figures
+    assert "no range" in captured.err

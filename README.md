@@ -55,20 +55,27 @@ for C2), nfet_01v8_lvt switches for S1, SG, S0 and the bottom-plate
 reset, and an nfet_01v8 follower (W/L 8/0.5) in its own deep n-well with
 its p-well on its source, over a sink of four 6/1 mirror units (80 uA)
 that S3 switches on only while the stage amplifies. REFP and REFN are
-1.67 V and 1.17 V, and the gate common mode lands at 1.26 to 1.29 V after
-the follower's turn-on loss and the channel charge of S1 (flash bench,
-single runs on commit 9590226 with the extracted stage), within 45 mV of
-the planned 1.30 V. The S/H uses the same follower device
+applied at 1.69 V and 1.15 V (benches/levels.spice). Their difference of
+0.54 V sets the DAC step S, 0.46 V at tt once the gate and stack-node
+parasitics share the charge, so that each stage keeps its residue in range
+up to S/(G - 1), 4.6% past the S/H's full-scale output at tt. Their mean
+sets the gate common mode, which lands at 1.26 to 1.28 V after the
+follower's turn-on loss and the channel charge of S1 (flash bench, single
+runs on commit e925fbe with the extracted stage), within 45 mV of the
+planned 1.30 V. The S/H uses the same follower device
 at 60 uA over 2 x 100 fF a half, and a small switch drains its output
 while stage 1 resets its plates to it (design review, repair R7). The
 stage comparators are PMOS-input StrongARMs with 6/1 pairs. The flash uses
 the same circuit with a 15.7 kohm resistor in the source of each pair
 device, so that its outer thresholds hold when the input and tap common
-modes differ (repair R9).
+modes differ (repair R9). Its ladder runs between the shifted references
+through two end segments that set the taps' span to S, so that the flash
+step is exactly a quarter of the last stage's DAC step and a stage-6
+transition moves the flash count by four (design review, finding 18).
 
 One departure from the specification's parts list is kept. S4 and the
 four DAC legs of each half are pfet_01v8_lvt, where the list names NMOS
-switches. They pass 1.17 to 1.67 V, the gate common mode of the stack,
+switches. They pass 1.15 to 1.69 V, the gate common mode of the stack,
 where an nfet_01v8_lvt with its gate at 1.7 V keeps 0.15 V of overdrive
 only up to 0.84 V at ss_cold. The differential input is sampled across the
 capacitors, so the gate common mode equals the references' and no NMOS
