@@ -493,7 +493,11 @@ that covers it.
      - A copy of the D inverter on the other latch side left the offset at
        -18.12 mV, 100 pF on inputs and taps (no kick) gave -19.05 mV, and
        inputs at the taps' 0.508 V gave -0.78 mV (comparator bench, single
-       runs on commit 0c8dff6 with one change each). COMPARATOR_RESULT
+       runs on commit 0c8dff6 with one change each). On the rebuilt bench
+       the 50 samples at tt give a mean of -18.2 mV, a sigma of 7.53 mV
+       and 3-sigma bounds of -40.7 and 4.4 mV, and the bias bench a VBN
+       kick of 45.7, 48.2 and 46.9 mV with recovery in 18.5, 19.2 and
+       18.5 ns at tt, ss_cold and ff_hot (CI run on commit 96f7b35).
 
 6. Open items and their attempts
 ================================
@@ -566,7 +570,9 @@ reset pulse's falling edge (Design failures, entry 52) and is met.
        spread of 113 mV against a window of 40 mV leaves no shifter width
        that fits. Tracking would need a replica of the stage's charge
        sharing in the shifters. The flash makes no wrong decision at any
-       crossing. Best figure 42.9 mV (W/L 5/2).
+       crossing. Best figure 42.9 mV (W/L 5/2). With REFP - REFN at 0.54 V
+       and the ladder's end segments the ladder sits 44.4, 41.1 and
+       -40.9 mV off (make crossings on commit 96f7b35).
 
 7. Review of the drawn stage
 ============================
@@ -602,7 +608,12 @@ the others with their runs.
        S/H's full-scale output) at every corner and over 10 mismatch
        samples at tt, goal at least 2%. The overload sweep at amplitude
        1.00 on the whole converter for codes 0 and 255.
-     - RANGE_RESULT
+     - Margin 4.61, 4.31 and 5.01% at tt, ss_cold and ff_hot, and at
+       least 3.51% over the 10 mismatch samples at tt (CI run on commit
+       96f7b35, extracted stage). The whole converter reaches codes 0 and
+       255 at full scale at the three corners (make overload on commit
+       6b5c1db, extracted stage), once the weights take the S/H's gain
+       inside the converter (row 19).
    * - 18
      - The last stage's DAC step was 3.36 flash steps at tt, so a stage-6
        transition moved the flash count by 3 or 4 and the sum fell by up
@@ -613,12 +624,30 @@ the others with their runs.
        at the flash's decision, where the tap differences sit 2.5% wider
        than at rest (Design failures, entry 62). The stage thresholds
        T5 - T3 fall with the step to about 0.11 V, the middle of the
-       redundancy.
+       redundancy. The bias bench's goal of 120 to 130 mV on T5 - T3,
+       set against the earlier Vref/4, gives way to the distance of the
+       thresholds from the edges of the redundancy that they serve.
      - flash bench, s_over_step (goal 3.9 to 4.1) and threshold_margin_mv
        (the stage thresholds' distance from the edges of the redundancy,
        goal at least the 60 mV offset bound) at every corner, and the
        budget's pipeline over 300 seeds (make budget)
-     - FLASH_RESULT
+     - S over the flash step 4.015, 4.033 and 3.955 on the flash bench
+       and 3.968, 4.004 and 3.964 on the bias bench at tt, ss_cold and
+       ff_hot, and the stage thresholds 145.0, 142.3 and 150.1 mV inside
+       the edges of the redundancy (CI run on commit 96f7b35, extracted
+       stage). With the 60 mV bound a last residue stays within
+       G (T5 - T3 + 60 mV), 0.32 V, inside the flash's outer thresholds
+       at 3 steps, 0.35 V. The budget's pipeline (make budget on commit 96f7b35,
+       model, 300 seeds at tt) shows that the step removes the stage-6
+       reversals only while the flash thresholds are evenly spaced, and
+       that most reversals come from stages 1 to 5, where a transition can
+       flip the next decision by two (Design failures, entry 59). With
+       least-squares weights the code falls 12.4 times over full scale on
+       average at 47.98 dB. Weights bounded so that no transition lowers
+       the sum remove every reversal for 0.46 mV2, 47.02 dB on average and
+       46.14 dB at the 10th percentile. The step is worth 0.6 dB over the
+       earlier 3.36 with either weights. The choice of weights is left to
+       the estimator, and the monotonicity item stays listed.
    * - 19
      - Beyond x* = S/(G - 1) each stage multiplies the excess by G, so
        the last stages overload well before the first two, and the
@@ -633,4 +662,13 @@ the others with their runs.
        where the S/H's gain is 1.1% lower than with two slices alone
        (Design failures, entry 63).
      - make overload on the whole converter with the extracted stage
-     - OVERLOAD_RESULT
+     - Every net holds 1.95 V up to 1.08, 1.06 and 1.08 of full scale at
+       tt, ss_cold and ff_hot. Past that the stage 6 gate leads, at 2.09,
+       1.96 and 2.01 V at the next step, and the sweep's highest net is
+       2.66, 2.51 and 2.81 V at 1.20. At full scale the codes span 0 to
+       255 with every gate at 1.77 V or less, and every case recovers at
+       the first sample after the overload (make overload on commit
+       6b5c1db, whose work tree held changes to documents only, so the
+       document names it 6b5c1db-dirty). Before the decision outputs took
+       the benches' 10 fF wire estimate, they rose to 1.96 V at ff_hot
+       for any input (the same sweep on commit be34d6f).

@@ -751,3 +751,16 @@ so the gain row had no figure and the fault was not seen to fail it (CI
 run on commit be34d6f). The bench now prints the gain and leaves out the
 range when the gain is at most 1, so the gain row fails on its figure and
 the range rows fail as not measured.
+
+66. Decision outputs above the supply
+=====================================
+
+The first full overload sweep read its highest net at full scale on a
+decision output, 1.861 V at tt and 1.963 V at ff_hot, 61 to 63 mV above
+VDD for any input (make overload on commit be34d6f). The comparators'
+output inverters drove the converter's D and F lines with no load, so
+their own gate-drain capacitance lifted the output as the input fell.
+The benches load these lines with 10 fF to the logic, and ip/adc.spice
+now carries the same wire estimate. The full-scale peak at ff_hot is then
+1.932 V, and every net holds 1.95 V up to 1.08 of full scale at ff_hot
+(make overload on commit 6b5c1db).

@@ -83,7 +83,7 @@ switch can pass it. The design review (finding 17) records the case.
 
 ## 3. Results
 
-The figures below come from `.ci/run` on a clean clone of commit a6b51ef
+The figures below come from `.ci/run` on a clean clone of commit 96f7b35
 with an empty HOME, which ran `signoff run signoff/adc.toml` and then
 `signoff run signoff/stage.toml`. Every bench that uses the stage
 simulated its C-only extraction (signoff's tables call these figures
@@ -98,60 +98,72 @@ each corner.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Stage gain (extracted) | 1.8 to 1.97 | 1.883 | 1.900 | 1.864 |
-| Residue linearity, % of FS (extracted) | at most 0.1 | 0.034 | 0.037 | 0.021 |
-| Stage settling to 0.1%, ns (extracted) | at most 20 | 13.0 | 15.3 | 11.9 |
-| Stage settling for 30 MS/s, ns (stretch) | at most 13 | 13.0 | 15.3 (missed) | 11.9 |
-| Comparator offset, mean less and plus 3 sigma of 50 samples, mV | within 60 | -44.0 and 8.1 | | |
-| Whole-converter SNDR, dB | at least 45 at tt, 44 elsewhere | 46.1 | 45.9 | 46.9 |
-| Whole-converter SFDR, dB | none | 52.4 | 53.6 | 57.0 |
+| Stage gain (extracted) | 1.8 to 1.97 | 1.884 | 1.901 | 1.865 |
+| Residue linearity, % of FS (extracted) | at most 0.1 | 0.030 | 0.033 | 0.020 |
+| Stage settling to 0.1%, ns (extracted) | at most 20 | 13.5 | 15.1 | 12.4 |
+| Stage settling for 30 MS/s, ns (stretch) | at most 13 | 13.5 (missed) | 15.1 (missed) | 12.4 |
+| Comparator offset, mean less and plus 3 sigma of 50 samples, mV | within 60 | -40.7 and 4.4 | | |
+| Whole-converter SNDR, dB | at least 45 at tt, 44 elsewhere | 47.6 | 48.6 | 48.1 |
+| Whole-converter SFDR, dB | none | 55.3 | 55.8 | 54.4 |
 | Power, VDD and IBIAS, mW | at most 3 at tt | 1.48 | 1.32 | 1.67 |
 | Model SNDR and SFDR, model agreement | | not built | not built | not built |
 
 The converter's record is 64 samples long, where an ideal 8-bit quantiser
-gives 48.2 to 50.3 dB depending on the sine's phase, and its residual
-error in the tt run stays under 1 LSB at every sample.
+gives 48.2 to 50.3 dB depending on the sine's phase. The weights take the
+S/H's gain and slice 1's gain and step from a staircase through the whole
+converter at the same corner: 0.984, 1.877 and 0.460 V at tt.
 
 The design review's own bounds are goals of the same run, shown in the
 next table. The one miss is listed in `signoff/pending` with its reason.
 
 | Goal | Bound | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Stage gain (extracted) | at least 1.85 | 1.883 | 1.900 | 1.864 |
-| Stage gain in the converter's block run | at least 1.85 | 1.870 | 1.880 | 1.855 |
+| Stage gain (extracted) | at least 1.85 | 1.884 | 1.901 | 1.865 |
+| Stage gain in the converter's block run | at least 1.85 | 1.877 | 1.894 | 1.858 |
 | Stage gain over 10 mismatch samples | 1.85 to 1.97 | 1.883 to 1.884 | | |
-| Residue linearity over 10 mismatch samples, % of FS | at most 0.1 | 0.034 to 0.051 | | |
-| Residue memory, % of FS (extracted) | at most 0.1 | 0.004 | 0.001 | 0.019 |
-| Comparator offset, sigma of 50 samples, mV | at most 10 | 8.68 | | |
-| Start-up drift of the gate common mode, mV | at most 10 | 0.027 | 0.007 | 0.0 |
-| Gate common mode against 1.30 V, mV | at most 100 | 38.6 | 30.0 | 52.7 |
-| Least switch overdrive while on, V | at least 0.15 | 0.368 | 0.248 | 0.507 |
-| Least sink margin while on, V | at least 0 | 0.120 | 0.102 | 0.131 |
-| S/H third harmonic at 9.69 MHz, dBc | at most -60 | -74.5 | -73.3 | -73.0 |
+| Residue linearity over 10 mismatch samples, % of FS | at most 0.1 | 0.032 to 0.046 | | |
+| Pipeline range (S - abs(c))/(G - 1) past the S/H's full scale, % | at least 2 | 4.61 | 4.31 | 5.01 |
+| The same over 10 mismatch samples, % | at least 2 | 3.51 to 4.68 | | |
+| Residue memory, % of FS (extracted) | at most 0.1 | 0.002 | 0.006 | 0.019 |
+| Comparator offset, sigma of 50 samples, mV | at most 10 | 7.53 | | |
+| Start-up drift of the gate common mode, mV | at most 10 | 0.0 | 0.001 | 0.023 |
+| Gate common mode against 1.30 V, mV | at most 100 | 38.8 | 30.0 | 53.1 |
+| Least switch overdrive while on, V | at least 0.15 | 0.373 | 0.248 | 0.507 |
+| Least sink margin while on, V | at least 0 | 0.136 | 0.120 | 0.147 |
+| S/H third harmonic at 9.69 MHz, dBc | at most -60 | -74.3 | -72.7 | -72.9 |
 | Wrong flash decisions | 0 | 0 | 0 | 0 |
-| Ladder against flash input common mode, mV | at most 20 | 1.8 | 1.2 | 6.3 |
-| T5 - T3, mV | 120 to 130 | 125.0 | 126.2 | 123.1 |
-| VBN kick and recovery to 1 mV | 100 mV, 22 ns | 59 mV, 21.0 ns | 51 mV, 20.7 ns | 68 mV, 21.4 ns |
+| Ladder against flash input common mode, mV | at most 20 | 3.5 | 5.0 | 5.6 |
+| Slice 6's DAC step over the flash step (flash bench) | 3.9 to 4.1 | 4.015 | 4.033 | 3.955 |
+| Stages' DAC step over the flash step (bias bench) | 3.9 to 4.1 | 3.968 | 4.004 | 3.964 |
+| Stage thresholds inside the redundancy, mV | at least 60 | 145.0 | 142.3 | 150.1 |
+| VBN kick and recovery to 1 mV | 100 mV, 22 ns | 46 mV, 18.5 ns | 48 mV, 19.2 ns | 47 mV, 18.5 ns |
 | P1 and P2 non-overlap, ns | at least 0.2 | 0.35 | 0.44 | 0.29 |
 | Reset pulse, ns | 3 to 5 | 3.79 | 4.33 | 3.46 |
-| Highest net at twice full scale, V | at most 1.95 | 2.81 (open) | 2.57 (open) | 2.77 (open) |
+| Highest net at twice full scale, V | at most 1.95 | 2.79 (open) | 2.56 (open) | 2.70 (open) |
 | Samples to recover after twice full scale | at most 2 | 2 | 2 | 2 |
 
-The residue bench's mismatch samples give a spread (one sigma) of 0.00053
-in gain, 0.08 mV in the DAC step and 4.5 mV in the middle DAC level at
-tt, for the model. The flash comparators have no bench of their own in
-CI. A threshold bench run once outside the project's files, on the
-schematic, gave them an offset sigma of 10.4 mV over 112 comparators at
-tt.
+The residue bench's mismatch samples give a spread (one sigma) of 0.00046
+in gain, 0.09 mV in the DAC step and 2.2 mV in the middle DAC level at
+tt, for the model. The comparator's mean offset of -18 mV comes from the
+stage outputs' common mode, which sits under that of the taps, and not
+from its loads (Design failures, entry 56). The flash comparators have no
+bench of their own in CI. A threshold bench run once outside the
+project's files, on the schematic, gave them an offset sigma of 10.4 mV
+over 112 comparators at tt.
 
-The comparator bench has since been rebuilt, so that a slice in its
-amplify phase drives the slice under test (design review, row R14). Its
-50 samples at tt give a mean offset of -22.9 mV, a sigma of 8.82 mV and
-3-sigma bounds of -49.3 and 3.6 mV, inside the 60 mV row and the 10 mV
-goal (signoff sim of the comparator bench on commit 0e5d4e5, extracted
-stage in both slices). The mean comes from the stage outputs' common
-mode, 32 mV under the taps (Design failures, entry 58). No CI run has
-been made on the new bench.
+The whole converter's overload sweep (`make overload` on commit 6b5c1db,
+outside CI, extracted stage) reaches codes 0 and 255 at full scale at the
+three corners, with no follower gate above 1.77 V. Every net holds
+1.95 V up to 1.08, 1.06 and 1.08 of full scale at tt, ss_cold and ff_hot,
+where the stage 6 gate then leads, and every case gives a correct code at
+the first sample after its overload. The overload document in doc/ gives
+every case.
+
+The error budget's behavioural pipeline (`make budget` on commit 96f7b35,
+model, 300 seeds of the measured comparator offsets at tt) gives 47.98 dB
+with least-squares weights, where the code still falls 12.4 times over
+full scale on average, and 47.02 dB with weights bounded so that no
+transition lowers the sum (design review, finding 18).
 
 ## 4. Corners, crossings and mismatch
 
@@ -164,42 +176,36 @@ bench also runs 10 fixed-seed mismatch samples at tt in CI, whose spread
 of gain, step and middle DAC level the results give, and the comparator
 bench 50.
 
-The crossings run on commit 18f44ba (extracted stage) meets every row at
-every crossing except the ladder's common mode, which sits 41.5, 26.2 and
--42.9 mV from the flash inputs against 20 mV. The stage outputs' common
-mode moves 113 mV with the capacitor corner between these crossings, and
+The crossings run on commit 96f7b35 (extracted stage) meets every row at
+every crossing except the ladder's common mode, which sits 44.4, 41.1 and
+-40.9 mV from the flash inputs against 20 mV. The stage outputs' common
+mode moves 114 mV with the capacitor corner between these crossings, and
 no level-shifter width fits all three. The flash makes no wrong decision
 at any crossing, and the item is listed with its three attempts (design
-review, section 6). Two earlier crossing misses were mended on the way,
-the reset pulse's spread and the residue's linearity at 1.7 V with low
-capacitance (design review, rows R11 and R12).
+review, section 6). The pipeline's range keeps 2.4% past full scale at ss
+with 1.7 V, 0 C and low R and C, and the step ratios stay within 3.96 to
+4.01.
 
 ## 5. Run time
 
-That CI run took 27.5 minutes of wall time on eight cores (178 CPU
-minutes), within the 30 minutes aimed at. Its longest check was the
-converter's spec group (1286 s), which the three whole-converter
+That CI run took 51 minutes of wall time on eight cores, while the
+overload sweep and the crossings ran beside it on up to seven more jobs,
+so it does not show the 30 minutes aimed at. Its longest check was the
+converter's spec group (2623 s), which the three whole-converter
 transients lead, as they are listed first. Their CPU time on one thread
-each is given below.
+each is given below. Each corner's converter bench first runs 28 periods
+of the whole converter for its weights.
 
 | Corner | Transient CPU time (s) | Timepoints |
 |---|---|---|
-| tt | 803 | 29774 |
-| ss_cold | 773 | 30111 |
-| ff_hot | 734 | 28355 |
+| tt | 822 | 31152 |
+| ss_cold | 889 | 31288 |
+| ff_hot | 777 | 29816 |
 
-The comparator and bias benches have since moved onto the IP's own
-slices (design review, row R14), which makes them slower. The table below
-gives the CPU time of one run of each on one thread, before on commit
-0c8dff6 and after on commits 0e5d4e5 and 5f6b056. The comparator bench's
-50 samples at tt took 23 minutes of wall time on two jobs.
-
-| Bench | Corner | Before (s) | After (s) |
-|---|---|---|---|
-| comparator, one sample | tt | 14 | 53 |
-| bias | tt | 19 | 177 |
-| bias | ss_cold | | 263 |
-| bias | ff_hot | | 127 |
+The comparator bench drives the slice under test from a slice of its own
+and takes 53 s of CPU a sample (14 s with the earlier stand-ins), and the
+bias bench, loaded by the S/H, six slices and the flash, 127 to 263 s a
+corner (single runs on commits 0e5d4e5 and 5f6b056).
 
 ## 6. Use
 
