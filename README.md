@@ -83,8 +83,9 @@ switch can pass it. The design review (finding 17) records the case.
 
 ## 3. Results
 
-The figures below come from `.ci/run` on a clean clone of commit 96f7b35
-with an empty HOME, which ran `signoff run signoff/adc.toml` and then
+The figures below come from `.ci/run` on a clean clone of commit 842822b
+with an empty HOME (the run on commit 96f7b35, whose circuits and benches
+are the same, gave the same figures), which ran `signoff run signoff/adc.toml` and then
 `signoff run signoff/stage.toml`. Every bench that uses the stage
 simulated its C-only extraction (signoff's tables call these figures
 schematic, as the configuration is of kind models), and the other blocks
@@ -188,19 +189,19 @@ with 1.7 V, 0 C and low R and C, and the step ratios stay within 3.96 to
 
 ## 5. Run time
 
-That CI run took 51 minutes of wall time on eight cores, while the
-overload sweep and the crossings ran beside it on up to seven more jobs,
-so it does not show the 30 minutes aimed at. Its longest check was the
-converter's spec group (2623 s), which the three whole-converter
-transients lead, as they are listed first. Their CPU time on one thread
-each is given below. Each corner's converter bench first runs 28 periods
-of the whole converter for its weights.
+That CI run took 22 minutes of wall time on eight cores, within the 30
+minutes aimed at. Its longest check was the converter's spec group
+(1091 s), which the three whole-converter transients lead, as they are
+listed first. Their CPU time on one thread each is given below. Each
+corner's converter bench first runs 28 periods of the whole converter for
+its weights. The run on commit 96f7b35 took 51 minutes and twice the CPU
+time a transient, as the overload sweep and the crossings ran beside it.
 
 | Corner | Transient CPU time (s) | Timepoints |
 |---|---|---|
-| tt | 822 | 31152 |
-| ss_cold | 889 | 31288 |
-| ff_hot | 777 | 29816 |
+| tt | 413 | 31152 |
+| ss_cold | 383 | 31288 |
+| ff_hot | 372 | 29816 |
 
 The comparator bench drives the slice under test from a slice of its own
 and takes 53 s of CPU a sample (14 s with the earlier stand-ins), and the
