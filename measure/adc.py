@@ -10,7 +10,7 @@ import subprocess
 import numpy as np
 
 from measure.data import MeasureError, emit, main_guard, read_columns, run_folder
-from measure.residue import fit_residue
+from measure.residue import decisions_at, fit_residue
 from measure.spectrum import analyse
 from measure.weights import STAGES, hex_words, quantise, weights
 
@@ -151,8 +151,7 @@ def block_figures(folder, vdd):
     inputs = at("inp", sampled) - at("inn", sampled)
     held = at("xadc.s0p", held_at) - at("xadc.s0n", held_at)
     residues = at("xadc.s1p", amplified_at) - at("xadc.s1n", amplified_at)
-    decisions = (at("d1", amplified_at) > vdd / 2).astype(int) \
-        + (at("d0", amplified_at) > vdd / 2).astype(int) - 1
+    decisions = decisions_at(amplified_at, time, trace["d1"], trace["d0"], vdd / 2)
 
     sample_gain = float(np.polyfit(inputs, held, 1)[0])
     fitted = fit_residue(held, residues, decisions)
