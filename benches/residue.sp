@@ -4,6 +4,7 @@ residue stage transfer over a held input staircase
 * ==========================================================================
 
 .include ../ip/slice.spice
+.include ../ip/flash.spice
 .include levels.spice
 
 .param vdd = 1.8
@@ -17,7 +18,6 @@ VREFP   refp    0       {refp}
 VREFN   refn    0       {refn}
 IBIAS   vdd     ibias   {ibias}
 XB      ibias   refp    refn    vbn     refp_ls refn_ls vdd     0       bias
-XL      refp_ls refn_ls t1 t2 t3 t4 t5 t6 t7 0 ladder
 
 * ---- clock
 * CLK high from 10 ns, period 50 ns. The stage under test samples in P2
@@ -55,9 +55,14 @@ RSP     sp      inp     50
 RSN     sn      inn     50
 XSHA    inp inn vip vin p1 p1b p1e p1r p2 p2b p2r vbn refp refn vdd 0 sha
 
-* ---- stage under test and the next stage as its load
+* ---- stage under test, slice 6 and the flash
+* The chain of slices 5 and 6 and the flash in the converter, with the
+* flash's ladder feeding every comparator. The stage under test drives
+* slice 6 with the flash behind it, and slice 6's own residue is read
+* where the flash samples it.
 XDUT    vip vin vop von p2 p2b p2e p2r p1 p1b ck2 t3 t5 vbn refp refn dh dl vdd 0 slice
 XNEXT   vop von nop non p1 p1b p1e p1r p2 p2b ck1 t3 t5 vbn refp refn ndh ndl vdd 0 slice
+XFLASH  nop non refp_ls refn_ls ck2 t3 t5 f0 f1 f2 f3 f4 f5 f6 vdd 0 flash
 
 * ---- defined start of the comparators' SR latches
 .ic v(xdut.xch.la)=0 v(xdut.xch.lb)={vdd} v(xdut.xcl.la)=0 v(xdut.xcl.lb)={vdd}
@@ -68,18 +73,25 @@ CDH     dh      0       10f
 CDL     dl      0       10f
 CNDH    ndh     0       10f
 CNDL    ndl     0       10f
+CF0     f0      0       10f
+CF1     f1      0       10f
+CF2     f2      0       10f
+CF3     f3      0       10f
+CF4     f4      0       10f
+CF5     f5      0       10f
+CF6     f6      0       10f
 
 .control
 set wr_singlescale
 shell rm -f residue.txt
-save v(p1e) v(p2e) v(vip) v(vin) v(vop) v(von) v(dh) v(dl) v(stair)
+save v(p1e) v(p2e) v(vip) v(vin) v(vop) v(von) v(nop) v(non) v(dh) v(dl) v(ndh) v(ndl) v(stair)
 tran 0.5n 2040n
 let last = length(time) - 1
 if time[last] < 2039n
   echo "error: the transient stopped early"
   quit 1
 end
-wrdata residue.txt v(p2e) v(p1e) v(vip)-v(vin) v(vop)-v(von) v(dh) v(dl) (v(vop)+v(von))/2 v(stair)
+wrdata residue.txt v(p2e) v(p1e) v(vip)-v(vin) v(vop)-v(von) v(dh) v(dl) (v(vop)+v(von))/2 v(stair) v(nop)-v(non) v(ndh) v(ndl)
 quit 0
 .endc
 

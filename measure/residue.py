@@ -50,12 +50,27 @@ def decisions_at(moments, time, high, low, half):
 
 
 def samples(path):
-    """Held input, residue, decision, output common mode and applied level of every period."""
-    time, sample_phase, amplify_phase, vin, vout, high, low, common, level = read_columns(path, 9)
+    """Held input, residue, decision, output common mode and applied level of
+    every period, and the next slice's residue and decision of that residue.
+
+    The next slice samples each residue where it is read, and is read itself
+    at the stage under test's next sampling instant, where the flash samples
+    it. The last residue, which the next slice has not yet passed on, has
+    no figures of the next slice (NaN)."""
+    (time, sample_phase, amplify_phase, vin, vout, high, low, common, level,
+     vnext, next_high, next_low) = read_columns(path, 12)
     sampled, ended, half = period_instants(time, sample_phase, amplify_phase)
+    passed = falling_edges(time, sample_phase, half) - LEAD
+    next_residues = np.full(ended.size, np.nan)
+    next_decisions = np.zeros(ended.size, dtype=int)
+    for index, moment in enumerate(ended):
+        later = passed[passed > moment]
+        if later.size:
+            next_residues[index] = np.interp(later[0], time, vnext)
+            next_decisions[index] = decisions_at(later[:1], time, next_high, next_low, half)[0]
     return (np.interp(sampled, time, vin), np.interp(ended, time, vout),
             decisions_at(ended, time, high, low, half), np.interp(ended, time, common),
-            np.interp(sampled, time, level))
+            np.interp(sampled, time, level), next_residues, next_decisions)
 
 
 def fit_residue(inputs, residues, decisions):
@@ -127,7 +142,7 @@ def memory_pct(residues, inputs, gain):
 
 def main():
     path = os.path.join(run_folder(), "residue.txt")
-    inputs, residues, decisions, commons, applied = samples(path)
+    inputs, residues, decisions, commons, applied, next_residues, next_decisions = samples(path)
     if inputs.size < WARMUP + MIN_LEVELS + MEMORY_SAMPLES:
         raise MeasureError(f"{path}: {inputs.size} periods found, too few")
     levels = np.arange(inputs.size)[WARMUP:inputs.size - MEMORY_SAMPLES]
@@ -136,8 +151,24 @@ def main():
     if staircase.size < MIN_LEVELS:
         raise MeasureError(f"{path}: {staircase.size} levels inside full scale, too few")
     fit = fit_residue(inputs[staircase], residues[staircase], decisions[staircase])
-    for name in ("gain", "step", "offset", "linearity_pct"):
+    for name in ("gain", "step", "offset"):
         emit(name, fit[name])
+    emit("linearity_into_slice_pct", fit["linearity_pct"])
+    # Slice 6 is fitted on the residues that the stage under test hands it.
+    # A broken stage hands it too narrow a range to fit, and then only the
+    # stage's own figures are printed, so the linearity row fails as not
+    # measured.
+    passed = staircase[np.isfinite(next_residues[staircase])]
+    if passed.size < MIN_LEVELS:
+        raise MeasureError(f"{path}: {passed.size} residues passed on to the next slice, too few")
+    try:
+        after = fit_residue(residues[passed], next_residues[passed], next_decisions[passed])
+    except MeasureError as error:
+        print(f"note: slice 6 not fitted ({error})", file=sys.stderr)
+    else:
+        emit("gain_into_flash", after["gain"])
+        emit("linearity_into_flash_pct", after["linearity_pct"])
+        emit("linearity_pct", max(fit["linearity_pct"], after["linearity_pct"]))
     emit("memory_pct", memory_pct(residues, inputs, fit["gain"]))
     held_high, held_low = held_full_scale(applied[staircase], inputs[staircase])
     emit("held_full_scale_v", max(held_high, -held_low))

@@ -10,10 +10,14 @@ from measure.data import MeasureError, emit, main_guard, read_columns, run_folde
 
 FULL_SCALE = 1.0
 TOLERANCE = 0.001 * FULL_SCALE
-LONG_PHASE = 60e-9
+LONG_PHASE = 40e-9
 FINAL_WINDOW = 5e-9
 LEAD = 0.5e-9
-CASES = ("high", "low")
+# amplify phases before the first judged level, and judged levels
+WARMUP = 3
+LEVELS = 28
+# judged levels aimed next to the thresholds of comparators H and L
+AIMED = {"high": 1, "low": 3}
 
 
 def crossings(time, signal, threshold, rising):
@@ -47,8 +51,8 @@ def settle_time(time, signal, start, end, tolerance=TOLERANCE):
     return float(time[last + 1] - start), final
 
 
-def judged_phases(time, phase):
-    """Start and end of every amplify phase longer than LONG_PHASE."""
+def long_phases(time, phase):
+    """Start and end of every phase longer than LONG_PHASE."""
     half = np.max(phase) / 2
     if half < 0.5:
         raise MeasureError(f"the amplify phase never rises ({2 * half:.3g} V)")
@@ -62,21 +66,30 @@ def judged_phases(time, phase):
     return phases, half
 
 
+def judged_settling(time, phase, output):
+    """Settling time and end of each judged amplify phase."""
+    phases, half = long_phases(time, phase)
+    if len(phases) != WARMUP + LEVELS:
+        raise MeasureError(f"{len(phases)} long amplify phases, expected {WARMUP + LEVELS}")
+    settles, ends = [], []
+    for start, end in phases[WARMUP:]:
+        settles.append(settle_time(time, output, start, end - LEAD)[0])
+        ends.append(end - LEAD)
+    return np.array(settles), np.array(ends), half
+
+
 def main():
     path = os.path.join(run_folder(), "settling.txt")
-    time, phase, vout, high, low, vin = read_columns(path, 6)
-    phases, half = judged_phases(time, phase)
-    if len(phases) != len(CASES):
-        raise MeasureError(f"{path}: {len(phases)} long amplify phases, expected {len(CASES)}")
-    worst = 0.0
-    for name, (start, end) in zip(CASES, phases):
-        settle, final = settle_time(time, vout, start, end - LEAD)
-        bits = [np.interp(end - LEAD, time, bit) > half for bit in (high, low)]
-        emit(f"settle_{name}_ns", settle * 1e9)
-        emit(f"final_{name}_v", final)
+    time, first_phase, second_phase, first_out, second_out, high, low = read_columns(path, 7)
+    first, ends, half = judged_settling(time, first_phase, first_out)
+    second, _, _ = judged_settling(time, second_phase, second_out)
+    for name, index in AIMED.items():
+        bits = [np.interp(ends[index], time, bit) > half for bit in (high, low)]
+        emit(f"settle_{name}_ns", first[index] * 1e9)
         emit(f"decision_{name}", int(bits[0]) + int(bits[1]) - 1)
-        worst = max(worst, settle)
-    emit("settle_ns", worst * 1e9)
+    emit("settle_into_slice_ns", np.max(first) * 1e9)
+    emit("settle_into_flash_ns", np.max(second) * 1e9)
+    emit("settle_ns", max(np.max(first), np.max(second)) * 1e9)
 
 
 if __name__ == "__main__":

@@ -83,8 +83,13 @@ def test_memory_refuses_unequal_inputs():
         memory_pct(np.zeros(4), np.array([0.55, 0.2, -0.55, 0.25]), 1.9)
 
 
-def write_run(folder, inputs, residues, decisions, supply=1.8):
-    """A residue.txt as the deck writes it, one period per level."""
+def write_run(folder, inputs, residues, decisions, supply=1.8, next_residues=None):
+    """A residue.txt as the deck writes it, one period per level. The next
+    slice passes each residue on during the first half of the period after
+    it, where the stage under test samples again."""
+    if next_residues is None:
+        next_residues = transfer(residues, decide(residues))
+    next_decisions = decide(residues)
     rows = []
     half = PERIOD / 2
     step = 0.25e-9
@@ -92,36 +97,71 @@ def write_run(folder, inputs, residues, decisions, supply=1.8):
         start = index * PERIOD
         high = supply if decision == 1 else 0.0
         low = supply if decision >= 0 else 0.0
+        previous = index - 1
+        after = next_residues[previous] if previous >= 0 else 0.0
+        after_high = supply if previous >= 0 and next_decisions[previous] == 1 else 0.0
+        after_low = supply if previous >= 0 and next_decisions[previous] >= 0 else 0.0
         for time in np.arange(start, start + PERIOD, step):
             sampling = supply if time - start < half else 0.0
             amplifying = 0.0 if time - start < half else supply
             output = vout if time - start > half + 2e-9 else 0.0
-            rows.append([time, sampling, amplifying, vin, output, high, low, 0.45, vin / SAMPLE_GAIN])
-    rows.append([len(inputs) * PERIOD, supply, 0.0, 0.0, 0.0, 0.0, 0.0, 0.45, 0.0])
+            passed = after if 2e-9 < time - start < half else 0.0
+            rows.append([time, sampling, amplifying, vin, output, high, low, 0.45, vin / SAMPLE_GAIN,
+                         passed, after_high, after_low])
+    rows.append([len(inputs) * PERIOD, supply, 0.0, 0.0, 0.0, 0.0, 0.0, 0.45, 0.0, 0.0, 0.0, 0.0])
     np.savetxt(folder / "residue.txt", np.array(rows))
 
 
 def test_samples_from_a_written_run(tmp_path):
     inputs, residues, decisions = staircase(9)
     write_run(tmp_path, inputs, residues, decisions)
-    read_inputs, read_residues, read_decisions, commons, levels = samples(str(tmp_path / "residue.txt"))
+    read_inputs, read_residues, read_decisions, commons, levels, passed, passed_decisions = \
+        samples(str(tmp_path / "residue.txt"))
     assert read_inputs == pytest.approx(inputs, abs=1e-12)
     assert levels == pytest.approx(inputs / SAMPLE_GAIN, abs=1e-12)
     assert read_residues == pytest.approx(residues, abs=1e-12)
     assert list(read_decisions) == list(decisions)
     assert commons == pytest.approx(np.full(9, 0.45))
+    # the last residue is never passed on
+    assert passed[:-1] == pytest.approx(transfer(residues, decide(residues))[:-1], abs=1e-12)
+    assert np.isnan(passed[-1])
+    assert list(passed_decisions[:-1]) == list(decide(residues)[:-1])
+
+
+def main_inputs():
+    inputs = np.concatenate([[0, 0], np.linspace(-0.56, 0.56, 34), [0.55, 0.2, -0.55, 0.2]])
+    decisions = decide(inputs)
+    return inputs, decisions, transfer(inputs, decisions)
+
+
+def run_main(tmp_path, monkeypatch, capsys, inputs, residues, decisions, next_residues=None):
+    write_run(tmp_path, inputs, residues, decisions, next_residues=next_residues)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    residue.main()
+    captured = capsys.readouterr()
+    return dict(line.split(" = ") for line in captured.out.splitlines()), captured.err
+
+
+@pytest.mark.parametrize("stage_bend, next_bend", [(0.003, 0.0015), (0.0015, 0.003)])
+def test_linearity_is_the_worse_of_the_two_slices(tmp_path, monkeypatch, capsys, stage_bend, next_bend):
+    inputs, decisions, residues = main_inputs()
+    residues[20] += stage_bend
+    next_residues = transfer(residues, decide(residues))
+    next_residues[10] += next_bend
+    figures, _ = run_main(tmp_path, monkeypatch, capsys, inputs, residues, decisions, next_residues)
+    stage = float(figures["linearity_into_slice_pct"])
+    after = float(figures["linearity_into_flash_pct"])
+    assert 0.25 * stage_bend * 100 < stage <= stage_bend * 100
+    assert 0.25 * next_bend * 100 < after <= next_bend * 100
+    assert float(figures["linearity_pct"]) == pytest.approx(max(stage, after), abs=1e-9)
+    assert float(figures["gain_into_flash"]) == pytest.approx(GAIN, abs=0.01)
 
 
 def test_main_prints_the_figures(tmp_path, monkeypatch, capsys):
-    inputs = np.concatenate([[0, 0], np.linspace(-0.56, 0.56, 34), [0.55, 0.2, -0.55, 0.2]])
-    decisions = decide(inputs)
-    residues = transfer(inputs, decisions)
+    inputs, decisions, residues = main_inputs()
     residues[-1] += 0.0005
     residues[2] += 0.003
-    write_run(tmp_path, inputs, residues, decisions)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    residue.main()
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    figures, _ = run_main(tmp_path, monkeypatch, capsys, inputs, residues, decisions)
     assert float(figures["gain"]) == pytest.approx(GAIN, abs=1e-6)
     assert float(figures["step"]) == pytest.approx(STEP, abs=1e-6)
     assert float(figures["memory_pct"]) == pytest.approx(0.05, abs=1e-6)
@@ -186,28 +226,26 @@ def test_missing_file(tmp_path, monkeypatch):
 
 
 def test_garbled_file(tmp_path, monkeypatch):
-    (tmp_path / "residue.txt").write_text("0 1.8 0 0.1 0.2 0 0 0 0\n0.5e-9 1.8 0 x 0.2 0 0 0 0\n")
+    (tmp_path / "residue.txt").write_text("0 1.8 0 0.1 0.2 0 0 0 0 0 0 0\n0.5e-9 1.8 0 x 0.2 0 0 0 0 0 0 0\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(MeasureError):
         residue.main()
 
 
 def test_file_with_nan(tmp_path, monkeypatch):
-    (tmp_path / "residue.txt").write_text("0 1.8 0 0.1 0.2 0 0 0 0\n0.5e-9 1.8 0 nan 0.2 0 0 0 0\n")
+    (tmp_path / "residue.txt").write_text("0 1.8 0 0.1 0.2 0 0 0 0 0 0 0\n0.5e-9 1.8 0 nan 0.2 0 0 0 0 0 0 0\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(MeasureError):
         residue.main()
 
 
 def test_broken_stage_prints_its_gain_and_no_range(tmp_path, monkeypatch, capsys):
-    inputs = np.concatenate([[0, 0], np.linspace(-0.56, 0.56, 34), [0.55, 0.2, -0.55, 0.2]])
-    decisions = decide(inputs)
+    inputs, decisions, _ = main_inputs()
     residues = 0.05 * inputs - decisions * 0.01
-    write_run(tmp_path, inputs, residues, decisions)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    residue.main()
-    captured = capsys.readouterr()
-    figures = dict(line.split(" = ") for line in captured.out.splitlines())
+    figures, err = run_main(tmp_path, monkeypatch, capsys, inputs, residues, decisions)
     assert float(figures["gain"]) == pytest.approx(0.05, abs=1e-6)
     assert "range_margin_pct" not in figures
-    assert "no range" in captured.err
+    assert "no range" in err
+    # slice 6 sees one decision only, so the linearity row has no figure
+    assert "linearity_pct" not in figures
+    assert "slice 6 not fitted" in err

@@ -7,7 +7,7 @@ import pytest
 
 from measure import settling
 from measure.data import MeasureError
-from measure.settling import TOLERANCE, judged_phases, settle_time
+from measure.settling import LEVELS, TOLERANCE, WARMUP, long_phases, settle_time
 
 STEP = 0.01e-9
 SUPPLY = 1.8
@@ -55,36 +55,86 @@ def phase_wave(time, edges):
 
 def test_only_long_phases_are_judged():
     time = np.arange(0, 400e-9, 0.1e-9)
-    phase = phase_wave(time, [(10e-9, 35e-9), (60e-9, 160e-9), (185e-9, 210e-9), (235e-9, 335e-9)])
-    phases, _ = judged_phases(time, phase)
+    phase = phase_wave(time, [(10e-9, 35e-9), (60e-9, 110e-9), (185e-9, 210e-9), (235e-9, 335e-9)])
+    phases, _ = long_phases(time, phase)
     assert len(phases) == 2
     assert phases[0][0] == pytest.approx(60e-9, abs=0.1e-9)
     assert phases[1][1] == pytest.approx(335e-9, abs=0.1e-9)
 
 
-def write_run(folder, taus):
-    time = np.arange(0, 400e-9, 0.02e-9)
-    edges = [(50e-9, 150e-9), (250e-9, 350e-9)]
-    phase = phase_wave(time, edges)
-    output = np.zeros_like(time)
-    for (rise, fall), tau in zip(edges, taus):
-        inside = (time >= rise) & (time < fall)
-        output[inside] = -0.25 + 0.5 * np.exp(-(time[inside] - rise) / tau)
-    high = np.where(phase > 0, SUPPLY, 0.0)
-    low = high.copy()
-    table = np.column_stack([time, phase, output, high, low, np.zeros_like(time)])
-    np.savetxt(folder / "settling.txt", table)
+PERIOD = 100e-9
+PHASES = WARMUP + LEVELS
 
 
-@pytest.mark.parametrize("taus", [(1e-9, 2e-9), (2e-9, 1e-9)])
-def test_main_reports_the_worst_case(tmp_path, monkeypatch, capsys, taus):
-    write_run(tmp_path, taus)
+def write_run(folder, first_taus, second_taus, decisions=None, phases=PHASES):
+    """A settling.txt as the deck writes it: each stage amplifies for half of
+    each period and settles exponentially from a 0.5 V step with the time
+    constant given for that phase."""
+    time = np.arange(0, (phases + 1) * PERIOD, 0.02e-9)
+    first_edges = [(10e-9 + PERIOD * index, 60e-9 + PERIOD * index) for index in range(phases)]
+    second_edges = [(rise + PERIOD / 2, fall + PERIOD / 2) for rise, fall in first_edges]
+    columns = [time]
+    outputs = []
+    for edges, taus in ((first_edges, first_taus), (second_edges, second_taus)):
+        columns.append(phase_wave(time, edges))
+        output = np.zeros_like(time)
+        for (rise, fall), tau in zip(edges, taus):
+            inside = (time >= rise) & (time < fall)
+            output[inside] = -0.25 + 0.5 * np.exp(-(time[inside] - rise) / tau)
+        outputs.append(output)
+    high = np.zeros_like(time)
+    low = np.zeros_like(time)
+    for index, decision in (decisions or {}).items():
+        rise, fall = first_edges[WARMUP + index]
+        window = (time >= rise) & (time < fall)
+        high[window] = SUPPLY if decision == 1 else 0.0
+        low[window] = SUPPLY if decision >= 0 else 0.0
+    table = np.column_stack(columns + outputs + [high, low])
+    np.savetxt(folder / "settling.txt", table, fmt="%.6g")
+
+
+def taus(worst=None, tau=1e-9):
+    values = [tau] * PHASES
+    if worst is not None:
+        values[worst] = 2e-9
+    return values
+
+
+def figures_of(capsys):
+    return {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+@pytest.mark.parametrize("first, second", [(WARMUP + 5, None), (None, WARMUP + 20)])
+def test_main_reports_the_worst_phase_of_either_stage(tmp_path, monkeypatch, capsys, first, second):
+    write_run(tmp_path, taus(first), taus(second))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     settling.main()
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    expected = 2e-9 * np.log(0.5 / TOLERANCE) * 1e9
-    assert float(figures["settle_ns"]) == pytest.approx(expected, abs=0.05)
-    assert int(float(figures["decision_high"])) == 1
+    figures = figures_of(capsys)
+    slow = 2e-9 * np.log(0.5 / TOLERANCE) * 1e9
+    fast = 1e-9 * np.log(0.5 / TOLERANCE) * 1e9
+    assert figures["settle_ns"] == pytest.approx(slow, abs=0.05)
+    assert figures["settle_into_slice_ns"] == pytest.approx(slow if first else fast, abs=0.05)
+    assert figures["settle_into_flash_ns"] == pytest.approx(slow if second else fast, abs=0.05)
+
+
+def test_warmup_phases_are_not_judged(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path, taus(WARMUP - 1), taus(0))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    settling.main()
+    assert figures_of(capsys)["settle_ns"] == pytest.approx(1e-9 * np.log(0.5 / TOLERANCE) * 1e9, abs=0.05)
+
+
+def test_aimed_levels_and_their_decisions(tmp_path, monkeypatch, capsys):
+    first = taus()
+    first[WARMUP + 1] = 1.5e-9
+    write_run(tmp_path, first, taus(), decisions={1: 1, 3: -1})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    settling.main()
+    figures = figures_of(capsys)
+    assert figures["settle_high_ns"] == pytest.approx(1.5 * np.log(0.5 / TOLERANCE), abs=0.05)
+    assert figures["settle_low_ns"] == pytest.approx(np.log(0.5 / TOLERANCE), abs=0.05)
+    assert figures["decision_high"] == 1
+    assert figures["decision_low"] == -1
 
 
 def test_missing_file(tmp_path, monkeypatch):
@@ -94,17 +144,14 @@ def test_missing_file(tmp_path, monkeypatch):
 
 
 def test_garbled_file(tmp_path, monkeypatch):
-    (tmp_path / "settling.txt").write_text("0 0 0.1 0 0 0\n1e-9 0 0.1 0 zero 0\n")
+    (tmp_path / "settling.txt").write_text("0 0 0 0.1 0 0 0\n1e-9 0 0 0.1 0 zero 0\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(MeasureError):
         settling.main()
 
 
-def test_one_long_phase_is_refused(tmp_path, monkeypatch):
-    time = np.arange(0, 200e-9, 0.1e-9)
-    phase = phase_wave(time, [(50e-9, 150e-9)])
-    table = np.column_stack([time, phase] + [np.zeros_like(time)] * 4)
-    np.savetxt(tmp_path / "settling.txt", table)
+def test_a_missing_phase_is_refused(tmp_path, monkeypatch):
+    write_run(tmp_path, taus(), taus(), phases=PHASES - 1)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(MeasureError):
         settling.main()
