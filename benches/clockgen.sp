@@ -39,21 +39,23 @@ VCHIN  chin  0     0.45
 VCHLO  chlo  0     0.55
 VCHHI  chhi  0     1.42
 
-* P1: S/H input switches and SG, S1 and SG of slices 2, 4, 6, S3 and the
-* DAC leg NAND inputs of slices 1, 3, 5
+* P1: S/H input switches and SG, S1 and SG of slices 2, 4, 6, S3, SO and
+* the DAC leg NAND inputs of slices 1, 3, 5
 XP1SH  chin  p1    chin  0     sky130_fd_pr__nfet_01v8_lvt w=10   l=0.35 m=2  ad=2.9   as=2.9   pd=20.58 ps=20.58
 XP1SG  chlo  p1    chlo  0     sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5  m=8  ad=0.122 as=0.122 pd=1.42  ps=1.42
 XP1S1  chlo  p1    chlo  0     sky130_fd_pr__nfet_01v8_lvt w=1    l=0.5  m=12 ad=0.29  as=0.29  pd=2.58  ps=2.58
 XP1S3  0     p1    0     0     sky130_fd_pr__nfet_01v8     w=4    l=0.15 m=6  ad=1.16  as=1.16  pd=8.58  ps=8.58
+XP1SO  chlo  p1    chlo  0     sky130_fd_pr__nfet_01v8_lvt w=6    l=0.15 m=6  ad=1.74  as=1.74  pd=12.58 ps=12.58
 XP1NN  0     p1    0     0     sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 m=12 ad=0.244 as=0.244 pd=2.26  ps=2.26
 XP1NP  vdd   p1    vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 m=12 ad=0.244 as=0.244 pd=2.26  ps=2.26
 CWP1   p1    0     60f
 
-* P2: S/H sinks' S3, S1 and SG of slices 1, 3, 5, S3 and the DAC leg
+* P2: S/H sinks' S3, S1 and SG of slices 1, 3, 5, S3, SO and the DAC leg
 * NAND inputs of slices 2, 4, 6
 XP2SG  chlo  p2    chlo  0     sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5  m=6  ad=0.122 as=0.122 pd=1.42  ps=1.42
 XP2S1  chlo  p2    chlo  0     sky130_fd_pr__nfet_01v8_lvt w=1    l=0.5  m=12 ad=0.29  as=0.29  pd=2.58  ps=2.58
 XP2S3  0     p2    0     0     sky130_fd_pr__nfet_01v8     w=4    l=0.15 m=8  ad=1.16  as=1.16  pd=8.58  ps=8.58
+XP2SO  chlo  p2    chlo  0     sky130_fd_pr__nfet_01v8_lvt w=6    l=0.15 m=6  ad=1.74  as=1.74  pd=12.58 ps=12.58
 XP2NN  0     p2    0     0     sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 m=12 ad=0.244 as=0.244 pd=2.26  ps=2.26
 XP2NP  vdd   p2    vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 m=12 ad=0.244 as=0.244 pd=2.26  ps=2.26
 CWP2   p2    0     60f

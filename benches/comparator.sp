@@ -53,6 +53,9 @@ CP1R    p1r     0       0.16p
 CP2R    p2r     0       0.16p
 CCK1    ck1     0       0.18p
 CCK2    ck2     0       0.18p
+* output switches SO of slices 3 to 6, about 11 fF each
+CSO1    p1      0       44f
+CSO2    p2      0       44f
 
 * ---- driving slice
 * Slice 1 of the converter, fed 0.31 V at 0.48 V common mode from 50 ohm

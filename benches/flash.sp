@@ -71,8 +71,8 @@ XCG     clk p1 p1b p1e p1r p2 p2b p2e p2r ck1 ck2 vdd 0 clockgen
 
 * clock loads of the converter as counted in the clock generator bench,
 * less those of slices 5 and 6 and the flash, which are simulated
-CP1     p1      0       150f
-CP2     p2      0       125f
+CP1     p1      0       194f
+CP2     p2      0       169f
 CP1B    p1b     0       65f
 CP2B    p2b     0       78f
 CP1E    p1e     0       64f

@@ -42,6 +42,9 @@ CP1R    p1r       0        0.16p
 CP2R    p2r       0        0.16p
 CCK1    ck1       0        0.18p
 CCK2    ck2       0        0.18p
+* output switches SO of slices 3 to 6, about 11 fF each
+CSO1    p1        0        44f
+CSO2    p2        0        44f
 
 * ---- input
 * Full scale, 1.0 Vpp differential, at 5/16 of the clock, so 16 samples
@@ -79,8 +82,9 @@ XRS1    rdn  vdd  rs  0    sky130_fd_pr__nfet_01v8_lvt  w=3    l=0.5  ad=0.87  a
 XRSG    rdn  vdd  rs  0    sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42
 XRRST   rdn  vdd  rs  0    sky130_fd_pr__nfet_01v8_lvt  w=3    l=0.5  ad=0.87  as=0.87  pd=6.58  ps=6.58
 XRR2    rdn  vdd  rs  0    sky130_fd_pr__nfet_01v8_lvt  w=6    l=0.5  ad=1.74  as=1.74  pd=12.58 ps=12.58
-XRS0    rdn  vdd  rs  0    sky130_fd_pr__nfet_01v8_lvt  w=0.5  l=0.5  ad=0.145 as=0.145 pd=1.58  ps=1.58
-XRS02   rdn  vdd  rs  0    sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XRS0    rdn  vdd  rs  0    sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.25 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XRS02   rdn  vdd  rs  0    sky130_fd_pr__nfet_01v8_lvt  w=2    l=0.25 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XRSO    rdn  vdd  rs  0    sky130_fd_pr__nfet_01v8_lvt  w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
 XRS3    rdn  vdd  rs  0    sky130_fd_pr__nfet_01v8      w=5    l=0.15 ad=1.45  as=1.45  pd=10.58 ps=10.58
 XRS4    rdp  0    rs  vdd  sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58
 XRDAC   rdp  0    rs  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2    l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58
@@ -100,10 +104,12 @@ XRHK    kd   kg   0   0    sky130_fd_pr__nfet_01v8      w=6    l=1    ad=1.74  a
 + v(xsh.bap) v(xsh.bbp) v(xsh.ban) v(xsh.bbn) v(xsh.s0g)
 + v(xs1.xst.xhp_x) v(xs1.xst.xhp_g) v(xs1.xst.xhp_ks)
 + v(xs1.xst.xhn_x) v(xs1.xst.xhn_g) v(xs1.xst.xhn_ks)
++ v(xs1.xst.xhp_source) v(xs1.xst.xhn_source)
 + v(xs1.xst.bap) v(xs1.xst.bbp) v(xs1.xst.b2p) v(xs1.xst.ban) v(xs1.xst.bbn) v(xs1.xst.b2n)
 + v(xs1.xst.nh) v(xs1.xst.nhb) v(xs1.xst.nl) v(xs1.xst.nlb) v(xs1.xst.s0g)
 + v(xs2.xst.xhp_x) v(xs2.xst.xhp_g) v(xs2.xst.xhp_ks)
 + v(xs2.xst.xhn_x) v(xs2.xst.xhn_g) v(xs2.xst.xhn_ks)
++ v(xs2.xst.xhp_source) v(xs2.xst.xhn_source)
 + v(xs2.xst.bap) v(xs2.xst.bbp) v(xs2.xst.b2p) v(xs2.xst.ban) v(xs2.xst.bbn) v(xs2.xst.b2n)
 + v(xs2.xst.nh) v(xs2.xst.nhb) v(xs2.xst.nl) v(xs2.xst.nlb) v(xs2.xst.s0g)
 + v(rs) v(kg)
@@ -114,7 +120,7 @@ XRHK    kd   kg   0   0    sky130_fd_pr__nfet_01v8      w=6    l=1    ad=1.74  a
 + @m.xrdac.msky130_fd_pr__pfet_01v8_lvt[vth] @m.xrhin.msky130_fd_pr__nfet_01v8_lvt[vth]
 + @m.xrhsg.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xrhrst.msky130_fd_pr__nfet_01v8_lvt[vth]
 + @m.xrhs0.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xrhs3.msky130_fd_pr__nfet_01v8[vth]
-+ @m.xrhold.msky130_fd_pr__pfet_01v8_lvt[vth]
++ @m.xrhold.msky130_fd_pr__pfet_01v8_lvt[vth] @m.xrso.msky130_fd_pr__nfet_01v8_lvt[vth]
 + @m.xrk.msky130_fd_pr__nfet_01v8[vdsat] @m.xrhk.msky130_fd_pr__nfet_01v8[vdsat]
 
 * ---- runs
@@ -138,10 +144,12 @@ linearize v(vdd) v(vinp) v(vinn) v(s0p) v(s0n) v(s1p) v(s1n) v(s2p) v(s2n)
 + v(xsh.bap) v(xsh.bbp) v(xsh.ban) v(xsh.bbn) v(xsh.s0g)
 + v(xs1.xst.xhp_x) v(xs1.xst.xhp_g) v(xs1.xst.xhp_ks)
 + v(xs1.xst.xhn_x) v(xs1.xst.xhn_g) v(xs1.xst.xhn_ks)
++ v(xs1.xst.xhp_source) v(xs1.xst.xhn_source)
 + v(xs1.xst.bap) v(xs1.xst.bbp) v(xs1.xst.b2p) v(xs1.xst.ban) v(xs1.xst.bbn) v(xs1.xst.b2n)
 + v(xs1.xst.nh) v(xs1.xst.nhb) v(xs1.xst.nl) v(xs1.xst.nlb) v(xs1.xst.s0g)
 + v(xs2.xst.xhp_x) v(xs2.xst.xhp_g) v(xs2.xst.xhp_ks)
 + v(xs2.xst.xhn_x) v(xs2.xst.xhn_g) v(xs2.xst.xhn_ks)
++ v(xs2.xst.xhp_source) v(xs2.xst.xhn_source)
 + v(xs2.xst.bap) v(xs2.xst.bbp) v(xs2.xst.b2p) v(xs2.xst.ban) v(xs2.xst.bbn) v(xs2.xst.b2n)
 + v(xs2.xst.nh) v(xs2.xst.nhb) v(xs2.xst.nl) v(xs2.xst.nlb) v(xs2.xst.s0g)
 wrdata nets.txt all
@@ -154,7 +162,7 @@ wrdata thresholds.txt
 + @m.xrdac.msky130_fd_pr__pfet_01v8_lvt[vth] @m.xrhin.msky130_fd_pr__nfet_01v8_lvt[vth]
 + @m.xrhsg.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xrhrst.msky130_fd_pr__nfet_01v8_lvt[vth]
 + @m.xrhs0.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xrhs3.msky130_fd_pr__nfet_01v8[vth]
-+ @m.xrhold.msky130_fd_pr__pfet_01v8_lvt[vth]
++ @m.xrhold.msky130_fd_pr__pfet_01v8_lvt[vth] @m.xrso.msky130_fd_pr__nfet_01v8_lvt[vth]
 dc vkg 0.3 1.1 0.02
 wrdata saturation.txt @m.xrk.msky130_fd_pr__nfet_01v8[vdsat] @m.xrhk.msky130_fd_pr__nfet_01v8[vdsat]
 quit 0

@@ -764,3 +764,38 @@ The benches load these lines with 10 fF to the logic, and ip/adc.spice
 now carries the same wire estimate. The full-scale peak at ff_hot is then
 1.932 V, and every net holds 1.95 V up to 1.08 of full scale at ff_hot
 (make overload on commit 6b5c1db).
+
+67. Stage 5 loaded by the flash through slice 6's SG
+====================================================
+
+In the converter, stage 5 drives slice 6, whose output carries the
+flash's 400 fF input capacitors a side. While slice 6 samples, its SG
+tied that output to its gate and S1G tied the gate to stage 5's output,
+so stage 5 recharged the flash from slice 6's previous residue through
+the 0.42/0.5 SG as it settled. What was left when slice 6 sampled
+depended on that residue. The residue and settling benches drove one
+slice whose output was open, and missed it. Rebuilt as the converter's
+chain of slices 5 and 6 and the flash, they gave a settling time of
+36.9, 40.0 and 34.6 ns, a residue deviation of 0.253, 0.384 and 0.183%
+of full scale (0.112, 0.195 and 0.065% for slice 6) and a residue memory
+of 0.90, 1.41 and 0.66% at tt, ss_cold and ff_hot (signoff sim on commit
+8395ffe, extracted stage). The follower's source and sinks now sit on
+their own node, which SG ties to the gate while the stage samples, and
+the output switch SO (nfet_01v8_lvt, 6/0.15, driven by PA) joins that
+node to the output only while the stage amplifies. Nothing on a stage's
+output then reaches the previous stage.
+
+68. Settling at the ends of the input range
+===========================================
+
+With a 4/0.15 SO added, a copy of the rebuilt settling bench read
+20.2 ns at ss_cold for the levels of plus and minus 0.49 V, where the old
+bench's two levels next to the thresholds had read 15.1 ns (scratch decks
+outside the project, on a copy of the extracted stage with SO written
+in). The next slice's reset pulse ties both plates of each capacitor to
+its input, so the charge of the new residue flows only afterwards, when
+S0 joins the two halves' bottom plates, and S0 (0.5/0.5, 10.1 kohm at
+0.6 V and ss_cold) set the tail. S0 is now 1/0.25 (2/0.25 for the C2
+pair), the same gate area at a quarter of the resistance, and with SO at
+6/0.15 the same copy read 17.5 ns at ss_cold. At ss, 1.7 V and 70 C it
+read 20.6 ns, where the copy with the 4/0.15 SO alone had read 24.1 ns.

@@ -17,6 +17,8 @@ XPB    Y     B     VDD   VDD   sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 a
 * the DAC legs of C1a and C1b apply for a high decision (NA, NB low), RAX
 * and RBX those for the opposite one (NAX, NBX low). Plate, wire and well
 * parasitics come from the extracted layout, which every bench simulates.
+* SOURCE is the follower's source, which SO joins to OUT while the stage
+* amplifies.
 
 .subckt stage_half IN OUT BA BB B2 NA NAX NB NBX PS PSR PA PAB VBN RA RAX RB RBX VDD VSS
 
@@ -34,7 +36,7 @@ XC2B   G     B2    sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
 * reset pulse, so the gate common mode rose at full scale.
 XS1X   IN    PS    X     VSS   sky130_fd_pr__nfet_01v8_lvt  w=3    l=0.5  ad=0.87  as=0.87  pd=6.58  ps=6.58   $ empties the top plates in the 4 ns reset at ss_cold
 XS1G   IN    PS    G     VSS   sky130_fd_pr__nfet_01v8_lvt  w=3    l=0.5  ad=0.87  as=0.87  pd=6.58  ps=6.58   $ same as S1X
-XSG    G     PS    OUT   VSS   sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42   $ minimum, only 5 fF at OUT
+XSG    G     PS    SOURCE VSS  sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42   $ minimum, only 5 fF at the source
 
 * bottom-plate reset
 * The first draft's w=1 left part of the previous DAC level on the bottom
@@ -60,12 +62,19 @@ XLBX   BB    NBX   RBX   VDD   sky130_fd_pr__pfet_01v8_lvt  w=2    l=0.35 ad=0.5
 * the output fell to 0.197 V with 24 mV of sink margin, and the residue
 * lost about 1 mV at both ends of the range (linearity 0.109%). At w=6 the
 * same 20 uA needs about 40 mV less saturation voltage.
-XF     VDD   G     OUT   OUT   sky130_fd_pr__nfet_01v8      w=8    l=0.5  ad=2.32  as=2.32  pd=16.58 ps=16.58  $ 10 uA/um, gm 720 uS into 600 fF, gain 0.983
-XK1    OUT   VBN   KS    VSS   sky130_fd_pr__nfet_01v8      w=6    l=1    ad=1.74  as=1.74  pd=12.58 ps=12.58  $ mirror unit, 20 uA, gm/gds 160, low Vdsat for the output's headroom
-XK2    OUT   VBN   KS    VSS   sky130_fd_pr__nfet_01v8      w=6    l=1    ad=1.74  as=1.74  pd=12.58 ps=12.58  $ mirror unit
-XK3    OUT   VBN   KS    VSS   sky130_fd_pr__nfet_01v8      w=6    l=1    ad=1.74  as=1.74  pd=12.58 ps=12.58  $ mirror unit
-XK4    OUT   VBN   KS    VSS   sky130_fd_pr__nfet_01v8      w=6    l=1    ad=1.74  as=1.74  pd=12.58 ps=12.58  $ mirror unit
+XF     VDD   G     SOURCE SOURCE sky130_fd_pr__nfet_01v8    w=8    l=0.5  ad=2.32  as=2.32  pd=16.58 ps=16.58  $ 10 uA/um, gm 720 uS into 600 fF, gain 0.983
+XK1    SOURCE VBN  KS    VSS   sky130_fd_pr__nfet_01v8      w=6    l=1    ad=1.74  as=1.74  pd=12.58 ps=12.58  $ mirror unit, 20 uA, gm/gds 160, low Vdsat for the output's headroom
+XK2    SOURCE VBN  KS    VSS   sky130_fd_pr__nfet_01v8      w=6    l=1    ad=1.74  as=1.74  pd=12.58 ps=12.58  $ mirror unit
+XK3    SOURCE VBN  KS    VSS   sky130_fd_pr__nfet_01v8      w=6    l=1    ad=1.74  as=1.74  pd=12.58 ps=12.58  $ mirror unit
+XK4    SOURCE VBN  KS    VSS   sky130_fd_pr__nfet_01v8      w=6    l=1    ad=1.74  as=1.74  pd=12.58 ps=12.58  $ mirror unit
 XS3    KS    PA    VSS   VSS   sky130_fd_pr__nfet_01v8      w=5    l=0.15 ad=1.45  as=1.45  pd=10.58 ps=10.58  $ 160 ohm, 13 mV at 80 uA
+
+* output switch
+* While the stage samples, SG ties the gate to the source, and with it
+* whatever hangs on OUT. SO keeps the next slice's comparators, and the
+* flash's input capacitors behind slice 6, off the previous stage's output
+* in that phase. The sinks sit on the source, so SO carries no DC current.
+XSO    SOURCE PA   OUT   VSS   sky130_fd_pr__nfet_01v8_lvt  w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58  $ 270 ohm at 0.6 V and ss_cold, 1.1 kohm at the range's top
 .ends stage_half
 
 * ---- stage -----------------------------------------------------------------
@@ -76,11 +85,14 @@ XHP    VIP VOP BAP BBP B2P NH NHB NL NLB PS PSR PA PAB VBN REFN REFP REFN REFP V
 XHN    VIN VON BAN BBN B2N NH NHB NL NLB PS PSR PA PAB VBN REFP REFN REFP REFN VDD VSS stage_half
 
 * S0, one per capacitor pair
-* Half the first draft's width. Its gate edge shifted the sampled common
-* mode by 18 mV, twice that at the follower gate.
-XS0A   BAP   S0G   BAN   VSS   sky130_fd_pr__nfet_01v8_lvt  w=0.5  l=0.5  ad=0.145 as=0.145 pd=1.58  ps=1.58   $ 32 kohm x 50 fF, 1.6 ns
-XS0B   BBP   S0G   BBN   VSS   sky130_fd_pr__nfet_01v8_lvt  w=0.5  l=0.5  ad=0.145 as=0.145 pd=1.58  ps=1.58
-XS02   B2P   S0G   B2N   VSS   sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ twice the capacitance
+* The charge of the sampled residue flows through S0 only after the reset
+* pulse, so its resistance sets the tail of the previous stage's settling.
+* The gate area stays that of w=0.5 at l=0.5, half the first draft's,
+* whose gate edge shifted the sampled common mode by 18 mV, twice that at
+* the follower gate.
+XS0A   BAP   S0G   BAN   VSS   sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.25 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ 2.8 kohm at 0.6 V and ss_cold, against 10.1 kohm at w=0.5 l=0.5
+XS0B   BBP   S0G   BBN   VSS   sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.25 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XS02   B2P   S0G   B2N   VSS   sky130_fd_pr__nfet_01v8_lvt  w=2    l=0.25 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ twice the capacitance
 
 * S0 closes only after the reset pulse, so that reset and S0 never short
 * the two inputs together while the previous stage settles.

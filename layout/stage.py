@@ -6,7 +6,8 @@
 The eight capacitor units sit in one common-centroid array of two columns
 with a dummy row above and below. The array's vertical axis is the mirror
 axis: each column's outer side holds the switches of the plates beside it
-and one follower in its own deep n-well, and the spine between the columns
+and one follower in its own deep n-well, with a row of the follower's
+sinks and the output switch beside the well. The spine between the columns
 holds S0 and the runs that join each net's two units. The drive logic sits
 above the array under the horizontal supply and signal lines.
 
@@ -37,9 +38,10 @@ LBX = (2.0, 0.35)
 XF = (8.0, 0.5)
 K1 = K2 = K3 = K4 = (6.0, 1.0)
 S3 = (5.0, 0.15)
-S0A = (0.5, 0.5)
-S0B = (0.5, 0.5)
-S02 = (1.0, 0.5)
+SO = (6.0, 0.15)
+S0A = (1.0, 0.25)
+S0B = (1.0, 0.25)
+S02 = (2.0, 0.25)
 SEI = (0.42, 0.15)
 SEIP = (0.84, 0.15)
 S0NA = S0NB = (0.84, 0.15)
@@ -266,6 +268,7 @@ SIDE_NET = {"IN_OWN": ("VIP", "VIN"), "IN_OTHER": ("VIN", "VIP"), "REF_A": ("REF
 VSS_HIGH, VSS_LOW = TOP + 680, -700
 LIFT = VSS_HIGH - 50600       # the logic and the lines sit above the array
 S0G_DROP = VSS_HIGH + 300
+BYPASS = 685                  # S0G beside an S0 switch, midway to its taps
 LINE_Y0, LINE_PITCH = 57400 + LIFT, 1000
 # the inputs lie lowest, between quiet lines, so that their buses are short
 LINES = ["REFP", "VIP", "REFN", "VIN", "VBN", "VDD", "PSR", "PA", "PS", "PAB", "NH", "NHB", "NL", "NLB"]
@@ -358,10 +361,12 @@ def follower(d, dev, ring_top):
 
 
 def sinks(d, dnw):
-    """K1 to K4 and S3 in a row left of the follower's well."""
+    """SO, K1 to K4 and S3 in a row left of the follower's well."""
     dev = {}
     y = dnw["dnwell"][1] + 2000
-    x = dnw["ring"][0] - 450
+    x = dnw["ring"][0] - 450 - 2 * SD - nm(SO[1])
+    dev["SO"] = mos(d, x, y, SO, "nlvt", "bottom")
+    x -= 700
     for name, size in (("K4", K4), ("K3", K3), ("K2", K2), ("K1", K1)):
         x -= 2 * SD + nm(size[1])
         dev[name] = mos(d, x, y, size, "n", "top")
@@ -526,18 +531,19 @@ def side(d):
         point = mid(name, "gate")
         to_bus(d, point[0], point[1], bx(bus))
 
-    # OUT: SG, the follower's source, the sinks' drains
+    # SOURCE: SG, the follower's source, the sinks' drains and SO
     sg_left = mid("SG", "left")
     source = dev["XF"]["left"]
     d.wire("met1", [sg_left, (centre(source)[0], sg_left[1]), (centre(source)[0], source[3] - 100)])
     k = [dev[name] for name in ("K1", "K2", "K3", "K4")]
-    out_y = k[0]["box"][3] - 400
+    source_y = k[0]["box"][3] - 400
     ks_y = k[0]["box"][1] + 400
     for one in k:
-        d.via(centre(one["right"])[0], out_y, "met1", "met2")
+        d.via(centre(one["right"])[0], source_y, "met1", "met2")
         d.via(centre(one["left"])[0], ks_y, "met1", "met2")
-    d.via(centre(source)[0], out_y, "met1", "met2")
-    d.wire("met2", [(centre(k[0]["right"])[0], out_y), (centre(source)[0], out_y)])
+    d.via(centre(source)[0], source_y, "met1", "met2")
+    d.via(centre(dev["SO"]["left"])[0], source_y, "met1", "met2")
+    d.wire("met2", [(centre(k[0]["right"])[0], source_y), (centre(source)[0], source_y)])
     s3 = dev["S3"]
     d.via(centre(s3["right"])[0], ks_y, "met1", "met2")
     d.wire("met2", [(centre(s3["right"])[0], ks_y), (centre(k[-1]["left"])[0], ks_y)])
@@ -555,6 +561,13 @@ def side(d):
     d.wire("met1", [(centre(s3_tap)[0], centre(s3_tap)[1]), (centre(s3["left"])[0], centre(s3_tap)[1])])
     to_bus(d, centre(s3_tap)[0], centre(s3_tap)[1] + 600, bx("VSS"))
 
+    # SO: OUT on its right pad alone. Its PA run leaves below the row, far
+    # from the VBN run, because each PA edge already kicks VBN through S3.
+    so_gate = centre(dev["SO"]["gate"])
+    pa_y = so_gate[1] - 600
+    d.wire("met1", [so_gate, (so_gate[0], pa_y)])
+    to_bus(d, so_gate[0], pa_y, bx("PA"))
+
     # VDD: the follower's drain and its well ring
     xf_drain = dev["XF"]["right"]
     vdd_y = xf_drain[1] + 200
@@ -571,7 +584,7 @@ def side(d):
         high = VSS_HIGH if name == "VSS" else max(line_y(side_net(name, 0)), line_y(side_net(name, 1)))
         low = VSS_LOW if name == "VSS" else d.bus_low[x]
         d.box("met3", x - 200, low - 250, x + 200, high + 250)
-    return {"OUT": (centre(source)[0], out_y)}
+    return {"OUT": centre(dev["SO"]["right"])}
 
 
 # --------------------------------------------------------------------------
@@ -586,7 +599,7 @@ def spine(d):
     right angles, and part far apart: P turns down near r1 and crosses in
     the gap, N turns down the other side and crosses in the middle of r2.
     X, whose load leaves the gain alone, passes on met2 under everything.
-    Returns the S0 gate points."""
+    S0G drops on met1 from the logic to the gates."""
     y_top = ROW["r1"] + STRAP_IN          # G and B2 leave r1 at its inner lower corner
     y_p = ROW["r1"] - 1980                # P's run across the gap
     y_p_end = ROW["r2"] + CAP_L - STRAP_IN
@@ -658,7 +671,7 @@ def spine(d):
             d.via(sign * 1105, line, "met1", "met4")
 
     # S0A joins BA of both halves at r0, S0B joins BB at r3, each on met3 tabs
-    s0g_points = []
+    switches = []
     for size, y, line in ((S0A, ROW["r0"] + 1860, VSS_HIGH), (S0B, ROW["r3"] + 6840, VSS_LOW)):
         one = switch(size, y)
         taps(one, line)
@@ -668,19 +681,32 @@ def spine(d):
             d.via(sign * 1000, y, "met2", "met3")
             d.wire("met2", [(sign * 1000, y), (pad[0], y)])
             d.via(pad[0], y, "met1", "met2")
-        s0g_points.append(centre(one["gate"]))
+        switches.append(one)
 
     # S02 joins B2 of both halves below P's run; it shares S0B's taps
     y_s = jog_low + 300
     s02 = switch(S02, y_s)
-    s0g_points.append(centre(s02["gate"]))
+    switches.append(s02)
     left, right = centre(s02["left"]), centre(s02["right"])
     d.via(left[0], y_s, "met1", "met2")
     d.wire("met2", [(left[0], y_s), (left[0], y_p)])
     d.via(left[0], y_p, "met2", "met3")
-    d.wire("met1", [(right[0], y_s), (jog, y_s)])
-    d.via(jog, y_s, "met1", "met2")
-    return s0g_points
+    d.via(right[0], y_s, "met1", "met2")
+    d.wire("met2", [(right[0], y_s), (jog, y_s)])
+
+    # S0G rises from the lowest gate. The short channels leave no room for
+    # it between a switch's terminals, so it parts around each higher switch
+    # on both sides alike and loads both halves' plates equally.
+    switches.sort(key=lambda one: one["box"][1])
+    y = centre(switches[0]["gate"])[1]
+    for one in switches[1:]:
+        low, gate_y = one["box"][1] - 300, centre(one["gate"])[1]
+        d.wire("met1", [(0, y), (0, low)])
+        d.wire("met1", [(-BYPASS, low), (BYPASS, low)])
+        for sign in (-1, 1):
+            d.wire("met1", [(sign * BYPASS, low), (sign * BYPASS, gate_y), (0, gate_y)])
+        y = gate_y
+    d.wire("met1", [(0, y), (0, S0G_DROP)])
 
 
 # --------------------------------------------------------------------------
@@ -803,9 +829,7 @@ def build():
     for polygon in left.cell.polygons:
         top.cell.add(polygon.copy())
         top.cell.add(polygon.copy().mirror((0, 0), (0, 1)))
-    s0g = spine(top)
-    ys = [y for _, y in s0g]
-    top.wire("met1", [(0, min(ys)), (0, S0G_DROP)])
+    spine(top)
     marks = logic(top)
 
     # horizontal lines: VSS above and below the array, the others above
@@ -831,8 +855,8 @@ def build():
     for text, (x, y) in marks.items():
         top.label("met1", text, x, y)
     out = points["OUT"]
-    top.label("met2", "VOP", out[0], out[1])
-    top.label("met2", "VON", -out[0], out[1])
+    top.label("met1", "VOP", out[0], out[1])
+    top.label("met1", "VON", -out[0], out[1])
     top.box("met2", 12000, 52000 + LIFT, 12400, 52400 + LIFT)
     top.label("met2", "PSB", 12200, 52200 + LIFT)
     return top.cell

@@ -27,6 +27,7 @@ REPLICAS = {
     "xrr2":   ("nfet_01v8_lvt", [(STAGE, "XR2")]),
     "xrs0":   ("nfet_01v8_lvt", [(STAGE, "XS0A"), (STAGE, "XS0B")]),
     "xrs02":  ("nfet_01v8_lvt", [(STAGE, "XS02")]),
+    "xrso":   ("nfet_01v8_lvt", [(STAGE, "XSO")]),
     "xrs3":   ("nfet_01v8",     [(STAGE, "XS3")]),
     "xrs4":   ("pfet_01v8_lvt", [(STAGE, "XS4")]),
     "xrdac":  ("pfet_01v8_lvt", [(STAGE, "XLA"), (STAGE, "XLAX"), (STAGE, "XLB"), (STAGE, "XLBX")]),
@@ -71,14 +72,16 @@ def switch_list():
         for side, half in enumerate(("xhp", "xhn")):
             vin, out = phases["in"][side], phases["out"][side]
             suffix = "p" if half == "xhp" else "n"
-            x, gate, source = f"{stage}.{half}_x", f"{stage}.{half}_g", f"{stage}.{half}_ks"
+            x, gate, source = f"{stage}.{half}_x", f"{stage}.{half}_g", f"{stage}.{half}_source"
+            sink_source = f"{stage}.{half}_ks"
             bottom_a, bottom_b, bottom_2 = (f"{stage}.ba{suffix}", f"{stage}.bb{suffix}",
                                             f"{stage}.b2{suffix}")
             high, opposite = references[half]
             switches += [
                 ("s1", "xrs1", "n", phases["ps"], vin, x),
                 ("s1", "xrs1", "n", phases["ps"], vin, gate),
-                ("sg", "xrsg", "n", phases["ps"], gate, out),
+                ("sg", "xrsg", "n", phases["ps"], gate, source),
+                ("so", "xrso", "n", phases["pa"], source, out),
                 ("reset", "xrrst", "n", phases["psr"], vin, bottom_a),
                 ("reset", "xrrst", "n", phases["psr"], vin, bottom_b),
                 ("reset", "xrr2", "n", phases["psr"], vin, bottom_2),
@@ -87,7 +90,7 @@ def switch_list():
                 ("dac", "xrdac", "p", f"{stage}.nhb", bottom_a, opposite),
                 ("dac", "xrdac", "p", f"{stage}.nl", bottom_b, high),
                 ("dac", "xrdac", "p", f"{stage}.nlb", bottom_b, opposite),
-                ("s3", "xrs3", "n", phases["pa"], source, "0"),
+                ("s3", "xrs3", "n", phases["pa"], sink_source, "0"),
             ]
         switches += [("s0", "xrs0", "n", f"{stage}.s0g", f"{stage}.bap", f"{stage}.ban"),
                      ("s0", "xrs0", "n", f"{stage}.s0g", f"{stage}.bbp", f"{stage}.bbn"),
@@ -101,7 +104,7 @@ def sink_list():
              for half, out in (("xhp", "s0p"), ("xhn", "s0n"))]
     for name, phases in SLICES.items():
         for side, half in enumerate(("xhp", "xhn")):
-            sinks.append(("stage_sink", "xrk", phases["out"][side], f"{name}.xst.{half}_ks", phases["pa"]))
+            sinks.append(("stage_sink", "xrk", f"{name}.xst.{half}_source", f"{name}.xst.{half}_ks", phases["pa"]))
     return sinks
 
 
@@ -271,7 +274,7 @@ def main():
         print(f"{name}: least overdrive at a source of {where:.3f} V")
         emit(f"{name}_overdrive_v", value)
     for name, (value, where) in sinks.items():
-        print(f"{name}: least margin at an output of {where:.3f} V")
+        print(f"{name}: least margin at a drain of {where:.3f} V")
         emit(f"{name}_margin_v", value)
     emit("worst_overdrive_v", min(value for value, _ in switches.values()))
     emit("worst_sink_margin_v", min(value for value, _ in sinks.values()))

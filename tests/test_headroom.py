@@ -144,7 +144,7 @@ def test_main_on_known_nets(tmp_path, monkeypatch, capsys):
 
 def test_main_finds_the_low_sink(tmp_path, monkeypatch, capsys):
     nets = all_nets()
-    nets["s2n"] = np.full(TIME.size, 0.15)
+    nets["xs2.xst.xhn_source"] = np.full(TIME.size, 0.15)
     figures = run_main(tmp_path, monkeypatch, capsys, nets)
     assert figures["worst_sink_margin_v"] == pytest.approx(0.15 - 0.01 - SATURATION)
     assert figures["sh_sink_margin_v"] == pytest.approx(0.5 - 0.01 - SATURATION)
