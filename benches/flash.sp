@@ -57,6 +57,11 @@ RS5P    s5p     vip5    50
 RS5N    s5n     vin5    50
 XS5     vip5 vin5 vip6 vin6 p2 p2b p2e p2r p1 p1b ck2 t3 t5 vbn refp refn d5h d5l vdd 0 slice
 XS6     vip6 vin6 inp inn p1 p1b p1e p1r p2 p2b ck1 t3 t5 vbn refp refn d6h d6l vdd 0 slice
+
+* ---- defined start of the comparators' SR latches
+.ic v(xs5.xch.la)=0 v(xs5.xch.lb)={vdd} v(xs5.xcl.la)=0 v(xs5.xcl.lb)={vdd}
++   v(xs6.xch.la)=0 v(xs6.xch.lb)={vdd} v(xs6.xcl.la)=0 v(xs6.xcl.lb)={vdd}
+
 * decision wires to the logic (estimate)
 CD5H    d5h     0       10f
 CD5L    d5l     0       10f

@@ -498,6 +498,13 @@ that covers it.
        and 3-sigma bounds of -40.7 and 4.4 mV, and the bias bench a VBN
        kick of 45.7, 48.2 and 46.9 mV with recovery in 18.5, 19.2 and
        18.5 ns at tt, ss_cold and ff_hot (CI run on commit 96f7b35).
+   * - R15
+     - Slice 6's SG hung the flash's capacitors on stage 5 (37 to 40 ns).
+     - serious
+     - Output switch SO, open while sampling. Wider S0.
+     - settling and residue benches
+     - 15.6, 17.9 and 14.7 ns, linearity at most 0.048% (signoff sim,
+       0eb3b4d).
 
 6. Open items and their attempts
 ================================
@@ -572,7 +579,9 @@ reset pulse's falling edge (Design failures, entry 52) and is met.
        sharing in the shifters. The flash makes no wrong decision at any
        crossing. Best figure 42.9 mV (W/L 5/2). With REFP - REFN at 0.54 V
        and the ladder's end segments the ladder sits 44.4, 41.1 and
-       -40.9 mV off (make crossings on commit 96f7b35).
+       -40.9 mV off (make crossings on commit 96f7b35). With the output
+       switch SO (R15) it sits 57.8, 57.1 and -26.0 mV off, and -10.8 mV
+       at ss, 1.7 V and 70 C (make crossings on commit 0eb3b4d).
 
 7. Review of the drawn stage
 ============================

@@ -799,3 +799,20 @@ S0 joins the two halves' bottom plates, and S0 (0.5/0.5, 10.1 kohm at
 pair), the same gate area at a quarter of the resistance, and with SO at
 6/0.15 the same copy read 17.5 ns at ss_cold. At ss, 1.7 V and 70 C it
 read 20.6 ns, where the copy with the 4/0.15 SO alone had read 24.1 ns.
+
+69. Flash inputs started above the supply
+=========================================
+
+With SO in place the flash bench stopped at ss_cold with "a flash
+measure failed" (CI run on commit 0eb3b4d). Its operating point failed
+by gmin and by source stepping, and ngspice's transient fallback started
+the flash's negative input at 7.2 V and two latch nodes of slice 5's
+comparators at 11.4 V. With the output that far above the follower's
+source, SO's gate at VDD leaves it almost off, so the flash inputs were
+still 2.1 V apart at the first decision. No supply can put a net there.
+The bench now starts the SR latches of slices 5 and 6 in a defined state,
+as the residue and settling benches do. The fallback then starts the
+flash inputs at 0.01 and 0.32 V, and the bench reads no wrong decision
+and a ladder 15.8 mV from the flash inputs at ss_cold (signoff sim of
+the flash bench, extracted stage), with the figures at tt and ff_hot
+unchanged.

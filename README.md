@@ -51,10 +51,15 @@ The blocks and their ports are listed in the table below.
 ## 2. Parts and departures
 
 Each stage holds four 150 fF cap_mim_m3_1 units a half (C1a, C1b and two
-for C2), nfet_01v8_lvt switches for S1, SG, S0 and the bottom-plate
-reset, and an nfet_01v8 follower (W/L 8/0.5) in its own deep n-well with
-its p-well on its source, over a sink of four 6/1 mirror units (80 uA)
-that S3 switches on only while the stage amplifies. REFP and REFN are
+for C2), nfet_01v8_lvt switches for S1, SG, S0, the bottom-plate reset
+and the output switch SO, and an nfet_01v8 follower (W/L 8/0.5) in its
+own deep n-well with its p-well on its source, over a sink of four 6/1
+mirror units (80 uA) that S3 switches on only while the stage amplifies.
+SO (6/0.15) joins the follower's source to the stage output only while
+the stage amplifies. While the stage samples, SG ties the follower's gate
+to its source, and SO keeps whatever loads the output (the next slice's
+comparators, and the flash's input capacitors behind slice 6) off the
+previous stage (Design failures, entry 67). REFP and REFN are
 applied at 1.69 V and 1.15 V (benches/levels.spice). Their difference of
 0.54 V sets the DAC step S, 0.46 V at tt once the gate and stack-node
 parasitics share the charge, so that each stage keeps its residue in range
@@ -170,22 +175,24 @@ transition lowers the sum (design review, finding 18).
 
 Each block's shortest bench ran once at the crossings that the
 specification's ranges allow (ss at 1.7 V and 0 C with low resistance and
-capacitance, ff at 1.7 V and 70 C, ff at 1.9 V and 70 C with high
-resistance and capacitance) by `make crossings`, outside CI. Its table,
-misses included, is the crossing-corner document in doc/. The residue
-bench also runs 10 fixed-seed mismatch samples at tt in CI, whose spread
-of gain, step and middle DAC level the results give, and the comparator
-bench 50.
+capacitance, ff at 1.7 V and 70 C, ss at 1.7 V and 70 C with high
+resistance and capacitance, ff at 1.9 V and 70 C with high resistance and
+capacitance) by `make crossings`, outside CI. Its table, misses included,
+is the crossing-corner document in doc/. The residue bench also runs 10
+fixed-seed mismatch samples at tt in CI, whose spread of gain, step and
+middle DAC level the results give, and the comparator bench 50.
 
-The crossings run on commit 96f7b35 (extracted stage) meets every row at
-every crossing except the ladder's common mode, which sits 44.4, 41.1 and
--40.9 mV from the flash inputs against 20 mV. The stage outputs' common
-mode moves 114 mV with the capacitor corner between these crossings, and
-no level-shifter width fits all three. The flash makes no wrong decision
-at any crossing, and the item is listed with its three attempts (design
-review, section 6). The pipeline's range keeps 2.4% past full scale at ss
-with 1.7 V, 0 C and low R and C, and the step ratios stay within 3.96 to
-4.01.
+The crossings run on commit 0eb3b4d (extracted stage) meets every row at
+every crossing except two, both listed in `signoff/pending`. The stage
+settles in 21.2 ns at ss, 1.7 V and 70 C against 20 ns, and in 16.2 to
+17.9 ns at the other crossings. The ladder's common mode sits 57.8, 57.1,
+-10.8 and -26.0 mV from the flash inputs against 20 mV. The stage
+outputs' common mode moves 112 mV with the capacitor corner between the
+crossings, and no level-shifter width fits all of them. The flash makes
+no wrong decision at any crossing, and the item is listed with its three
+attempts (design review, section 6). The pipeline's range keeps 2.8% past
+full scale at ss with 1.7 V, 0 C and low R and C, and the step ratios
+stay within 3.94 to 4.01.
 
 ## 5. Run time
 
