@@ -83,7 +83,7 @@ XRSG    rdn  vdd  rs  0    sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.5  ad=0.122 a
 XRRST   rdn  vdd  rs  0    sky130_fd_pr__nfet_01v8_lvt  w=3    l=0.5  ad=0.87  as=0.87  pd=6.58  ps=6.58
 XRR2    rdn  vdd  rs  0    sky130_fd_pr__nfet_01v8_lvt  w=6    l=0.5  ad=1.74  as=1.74  pd=12.58 ps=12.58
 XRS0    rdn  vdd  rs  0    sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.25 ad=0.29  as=0.29  pd=2.58  ps=2.58
-XRS02   rdn  vdd  rs  0    sky130_fd_pr__nfet_01v8_lvt  w=2    l=0.25 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XRS02   rdn  vdd  rs  0    sky130_fd_pr__nfet_01v8_lvt  w=1.2  l=0.15 ad=0.348 as=0.348 pd=2.98  ps=2.98
 XRSO    rdn  vdd  rs  0    sky130_fd_pr__nfet_01v8_lvt  w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
 XRS3    rdn  vdd  rs  0    sky130_fd_pr__nfet_01v8      w=5    l=0.15 ad=1.45  as=1.45  pd=10.58 ps=10.58
 XRS4    rdp  0    rs  vdd  sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58

@@ -816,3 +816,19 @@ flash inputs at 0.01 and 0.32 V, and the bench reads no wrong decision
 and a ladder 15.8 mV from the flash inputs at ss_cold (signoff sim of
 the flash bench, extracted stage), with the figures at tt and ff_hot
 unchanged.
+
+70. Stage gain in the converter under the budget's floor
+========================================================
+
+With SO and the wider S0 (entries 67 and 68) in place, the converter's
+block run fitted slice 1's gain at 1.870, 1.890 and 1.849 at tt, ss_cold
+and ff_hot (CI run on commit 82001f0), under the error budget's 1.85 at
+ff_hot, where it had read 1.858 before. Copies of that run at ff_hot with
+one switch changed at a time (scratch decks outside the project, on the
+extracted stage) put 0.0035 of the loss on S02 and 0.0008 on SO. S02
+joins the two halves' stack nodes, so its overlap and junction
+capacitance sits where it lowers the gain, and that capacitance follows
+the width. S02 is now 1.2/0.15 in place of 2/0.25, with 1.7 kohm at
+0.6 V and ss_cold against 1.3 kohm. The converter's block run then fits
+1.855 at ff_hot, and the settling bench reads 18.0 ns at ss_cold against
+17.9 ns before (signoff sim on the extracted stage, single runs).
