@@ -92,10 +92,10 @@ CDDL    ddl     0       10f
 * slice samples with its DAC legs open, and its references move then for
 * the next step. Each step logs s, the input and reference differences over
 * the 0.2 ns before CLK falls, and q - qb when read. Two more decisions,
-* 0.2 mV past the bracket's ends either way, give the decision time and
-* kick. The trip point moves by up to 0.3 mV with the decisions before
-* it, so 0.2 mV past the bracket's middle went the wrong way in one of 50
-* samples.
+* 1 mV past the bracket's ends either way, give the decision time and
+* kick. The trip point moves with the decisions before it, so 0.2 mV past
+* the bracket's middle, and later past its ends, went the wrong way in one
+* of 50 samples.
 .control
 set wr_singlescale
 shell rm -f search.txt decide_high.txt decide_low.txt
@@ -156,12 +156,12 @@ while fire lt total
         let s = (low + high)/2
       end
       if step = steps - 1
-        let s = high + 0.2m/gain
+        let s = high + 1m/gain
       end
     end
     if step = steps
       let fall_high = fall
-      let s = low - 0.2m/gain
+      let s = low - 1m/gain
     end
     if step = steps + 1
       let fall_low = fall

@@ -64,9 +64,13 @@ XDUT    vip vin vop von p2 p2b p2e p2r p1 p1b ck2 t3 t5 vbn refp refn dh dl vdd 
 XNEXT   vop von nop non p1 p1b p1e p1r p2 p2b ck1 t3 t5 vbn refp refn ndh ndl vdd 0 slice
 XFLASH  nop non refp_ls refn_ls ck2 t3 t5 f0 f1 f2 f3 f4 f5 f6 vdd 0 flash
 
-* ---- defined start of the comparators' SR latches
+* ---- defined start of the comparators' SR latches and the phases
+* CLK starts low, so P1 starts low and P2 high. Without the phase latches'
+* state the operating point fell back on ngspice's transient start at
+* ss_cold, which can fail outright.
 .ic v(xdut.xch.la)=0 v(xdut.xch.lb)={vdd} v(xdut.xcl.la)=0 v(xdut.xcl.lb)={vdd}
 +   v(xnext.xch.la)=0 v(xnext.xch.lb)={vdd} v(xnext.xcl.la)=0 v(xnext.xcl.lb)={vdd}
++   v(xcg.xph1.n)=0 v(p1)=0 v(xcg.xph2.n)={vdd} v(p2)={vdd}
 
 * ---- decision wires to the logic (estimate)
 CDH     dh      0       10f

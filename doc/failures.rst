@@ -832,3 +832,28 @@ the width. S02 is now 1.2/0.15 in place of 2/0.25, with 1.7 kohm at
 0.6 V and ss_cold against 1.3 kohm. The converter's block run then fits
 1.855 at ff_hot, and the settling bench reads 18.0 ns at ss_cold against
 17.9 ns before (signoff sim on the extracted stage, single runs).
+
+71. Residue bench started by the transient fallback
+===================================================
+
+With S02 at 1.2/0.15 the residue bench's operating point at ss_cold
+failed by gmin and by source stepping and came from ngspice's transient
+fallback. On the planted stack switch fault that fallback failed too, so
+the fault gave no gain figure at ss_cold and was not caught (CI run on
+commit bcd091e). The failed solutions held the clock generator's phases
+at tens of volts. The bench now starts the two phase latches in the state
+that CLK's low level sets, as the clock generator bench does. The
+operating point then converges by dynamic gmin stepping at ss_cold, for
+the stage (gain 1.9007 against 1.9006 before) and for the planted fault
+(gain 0.038), in their decks rerun outside the project with that change.
+
+72. Decision runs on the wrong side of the trip point, again
+============================================================
+
+The comparator bench's sample 49 of 50 at tt stopped with no decision
+time, so the offset rows had no figure (CI run on commit bcd091e). Its
+decision run 0.2 mV under the end of the bracket that had decided low
+decided high, so the trip point had moved by more than 0.2 mV with the
+decisions before it. The decision runs now start 1 mV past the bracket's
+ends, and all 50 samples give a decision time, of 1.41 to 1.57 ns
+(signoff sim of the comparator bench at tt).
