@@ -499,12 +499,12 @@ that covers it.
        kick of 45.7, 48.2 and 46.9 mV with recovery in 18.5, 19.2 and
        18.5 ns at tt, ss_cold and ff_hot (CI run on commit 96f7b35).
    * - R15
-     - Slice 6's SG hung the flash's capacitors on stage 5 (37 to 40 ns).
+     - Slice 6's SG hung the flash's capacitors on stage 5 (40 ns).
      - serious
-     - Output switch SO, open while sampling. Wider S0.
+     - Output switch SO, open while sampling. Wider S0, shorter S02.
      - settling and residue benches
-     - 15.6, 17.9 and 14.7 ns, linearity at most 0.048% (signoff sim,
-       0eb3b4d).
+     - 15.6, 18.0 and 14.6 ns, linearity at most 0.063% (CI run on
+       2347db4).
 
 6. Open items and their attempts
 ================================

@@ -63,11 +63,11 @@ previous stage (Design failures, entry 67). REFP and REFN are
 applied at 1.69 V and 1.15 V (benches/levels.spice). Their difference of
 0.54 V sets the DAC step S, 0.46 V at tt once the gate and stack-node
 parasitics share the charge, so that each stage keeps its residue in range
-up to S/(G - 1), 4.6% past the S/H's full-scale output at tt. Their mean
-sets the gate common mode, which lands at 1.26 to 1.28 V after the
-follower's turn-on loss and the channel charge of S1 (flash bench, single
-runs on commit e925fbe with the extracted stage), within 45 mV of the
-planned 1.30 V. The S/H uses the same follower device
+up to S/(G - 1), 4.5% past the S/H's full-scale output at tt. Their mean
+sets the gate common mode, which lands at 1.24 to 1.27 V after the
+follower's turn-on loss and the channel charge of S1 (flash bench in the
+CI run on commit 2347db4, extracted stage), within 58 mV of the planned
+1.30 V. The S/H uses the same follower device
 at 60 uA over 2 x 100 fF a half, and a small switch drains its output
 while stage 1 resets its plates to it (design review, repair R7). The
 stage comparators are PMOS-input StrongARMs with 6/1 pairs. The flash uses
@@ -88,9 +88,8 @@ switch can pass it. The design review (finding 17) records the case.
 
 ## 3. Results
 
-The figures below come from `.ci/run` on a clean clone of commit 842822b
-with an empty HOME (the run on commit 96f7b35, whose circuits and benches
-are the same, gave the same figures), which ran `signoff run signoff/adc.toml` and then
+The figures below come from `.ci/run` on a clean clone of commit 2347db4
+with an empty HOME, which ran `signoff run signoff/adc.toml` and then
 `signoff run signoff/stage.toml`. Every bench that uses the stage
 simulated its C-only extraction (signoff's tables call these figures
 schematic, as the configuration is of kind models), and the other blocks
@@ -104,58 +103,69 @@ each corner.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Stage gain (extracted) | 1.8 to 1.97 | 1.884 | 1.901 | 1.865 |
-| Residue linearity, % of FS (extracted) | at most 0.1 | 0.030 | 0.033 | 0.020 |
-| Stage settling to 0.1%, ns (extracted) | at most 20 | 13.5 | 15.1 | 12.4 |
-| Stage settling for 30 MS/s, ns (stretch) | at most 13 | 13.5 (missed) | 15.1 (missed) | 12.4 |
-| Comparator offset, mean less and plus 3 sigma of 50 samples, mV | within 60 | -40.7 and 4.4 | | |
-| Whole-converter SNDR, dB | at least 45 at tt, 44 elsewhere | 47.6 | 48.6 | 48.1 |
-| Whole-converter SFDR, dB | none | 55.3 | 55.8 | 54.4 |
+| Stage gain (extracted) | 1.8 to 1.97 | 1.884 | 1.901 | 1.866 |
+| Residue linearity, % of FS (extracted) | at most 0.1 | 0.053 | 0.063 | 0.035 |
+| Stage settling to 0.1%, ns (extracted) | at most 20 | 15.6 | 18.0 | 14.6 |
+| Stage settling for 30 MS/s, ns (stretch) | at most 13 | 15.6 (missed) | 18.0 (missed) | 14.6 (missed) |
+| Comparator offset, mean less and plus 3 sigma of 50 samples, mV | within 60 | -52.1 and -9.6 | | |
+| Whole-converter SNDR, dB | at least 45 at tt, 44 elsewhere | 48.2 | 48.3 | 48.1 |
+| Whole-converter SFDR, dB | none | 56.0 | 56.2 | 55.8 |
 | Power, VDD and IBIAS, mW | at most 3 at tt | 1.48 | 1.32 | 1.67 |
 | Model SNDR and SFDR, model agreement | | not built | not built | not built |
+
+The residue and settling benches chain the stage under test, slice 6
+and the flash, as the converter chains slices 5 and 6 and the flash. The
+linearity is the worse of the stage's residue, read where slice 6 samples
+it, and slice 6's residue, read where the flash samples it. The settling
+time is the worst of either stage over 24 levels spread across +-0.49 V
+and two levels aimed next to the comparator thresholds, with the clock
+slowed to 10 MHz so that every residue reaches its final value.
 
 The converter's record is 64 samples long, where an ideal 8-bit quantiser
 gives 48.2 to 50.3 dB depending on the sine's phase. The weights take the
 S/H's gain and slice 1's gain and step from a staircase through the whole
-converter at the same corner: 0.984, 1.877 and 0.460 V at tt.
+converter at the same corner: 0.984, 1.876 and 0.459 V at tt.
 
 The design review's own bounds are goals of the same run, shown in the
 next table. The one miss is listed in `signoff/pending` with its reason.
 
 | Goal | Bound | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Stage gain (extracted) | at least 1.85 | 1.884 | 1.901 | 1.865 |
-| Stage gain in the converter's block run | at least 1.85 | 1.877 | 1.894 | 1.858 |
-| Stage gain over 10 mismatch samples | 1.85 to 1.97 | 1.883 to 1.884 | | |
-| Residue linearity over 10 mismatch samples, % of FS | at most 0.1 | 0.032 to 0.046 | | |
-| Pipeline range (S - abs(c))/(G - 1) past the S/H's full scale, % | at least 2 | 4.61 | 4.31 | 5.01 |
-| The same over 10 mismatch samples, % | at least 2 | 3.51 to 4.68 | | |
-| Residue memory, % of FS (extracted) | at most 0.1 | 0.002 | 0.006 | 0.019 |
-| Comparator offset, sigma of 50 samples, mV | at most 10 | 7.53 | | |
-| Start-up drift of the gate common mode, mV | at most 10 | 0.0 | 0.001 | 0.023 |
-| Gate common mode against 1.30 V, mV | at most 100 | 38.8 | 30.0 | 53.1 |
-| Least switch overdrive while on, V | at least 0.15 | 0.373 | 0.248 | 0.507 |
-| Least sink margin while on, V | at least 0 | 0.136 | 0.120 | 0.147 |
-| S/H third harmonic at 9.69 MHz, dBc | at most -60 | -74.3 | -72.7 | -72.9 |
+| Stage gain (extracted) | at least 1.85 | 1.884 | 1.901 | 1.866 |
+| Stage gain in the converter's block run | at least 1.85 | 1.876 | 1.895 | 1.855 |
+| Stage gain over 10 mismatch samples | 1.85 to 1.97 | 1.884 to 1.885 | | |
+| Residue linearity over 10 mismatch samples, % of FS | at most 0.1 | 0.044 to 0.067 | | |
+| Pipeline range (S - abs(c))/(G - 1) past the S/H's full scale, % | at least 2 | 4.54 | 4.13 | 4.82 |
+| The same over 10 mismatch samples, % | at least 2 | 2.94 to 4.42 | | |
+| Residue memory, % of FS (extracted) | at most 0.1 | 0.001 | 0.004 | 0.018 |
+| Comparator offset, sigma of 50 samples, mV | at most 10 | 7.09 | | |
+| Start-up drift of the gate common mode, mV | at most 10 | 0.001 | 0.016 | 0.006 |
+| Gate common mode against 1.30 V, mV | at most 100 | 40.2 | 30.7 | 54.7 |
+| Least switch overdrive while on, V | at least 0.15 | 0.373 | 0.247 | 0.506 |
+| Least sink margin while on, V | at least 0 | 0.125 | 0.107 | 0.134 |
+| S/H third harmonic at 9.69 MHz, dBc | at most -60 | -77.4 | -75.6 | -70.3 |
 | Wrong flash decisions | 0 | 0 | 0 | 0 |
-| Ladder against flash input common mode, mV | at most 20 | 3.5 | 5.0 | 5.6 |
-| Slice 6's DAC step over the flash step (flash bench) | 3.9 to 4.1 | 4.015 | 4.033 | 3.955 |
-| Stages' DAC step over the flash step (bias bench) | 3.9 to 4.1 | 3.968 | 4.004 | 3.964 |
-| Stage thresholds inside the redundancy, mV | at least 60 | 145.0 | 142.3 | 150.1 |
-| VBN kick and recovery to 1 mV | 100 mV, 22 ns | 46 mV, 18.5 ns | 48 mV, 19.2 ns | 47 mV, 18.5 ns |
-| P1 and P2 non-overlap, ns | at least 0.2 | 0.35 | 0.44 | 0.29 |
-| Reset pulse, ns | 3 to 5 | 3.79 | 4.33 | 3.46 |
-| Highest net at twice full scale, V | at most 1.95 | 2.79 (open) | 2.56 (open) | 2.70 (open) |
-| Samples to recover after twice full scale | at most 2 | 2 | 2 | 2 |
+| Ladder against flash input common mode, mV | at most 20 | 13.5 | 13.5 | 6.5 |
+| Slice 6's DAC step over the flash step (flash bench) | 3.9 to 4.1 | 3.995 | 4.020 | 3.971 |
+| Stages' DAC step over the flash step (bias bench) | 3.9 to 4.1 | 3.971 | 4.012 | 3.980 |
+| Stage thresholds inside the redundancy, mV | at least 60 | 145.3 | 140.5 | 149.6 |
+| VBN kick and recovery to 1 mV | 100 mV, 22 ns | 50 mV, 18.6 ns | 48 mV, 18.4 ns | 47 mV, 19.0 ns |
+| P1 and P2 non-overlap, ns | at least 0.2 | 0.35 | 0.45 | 0.29 |
+| Reset pulse, ns | 3 to 5 | 3.80 | 4.33 | 3.46 |
+| Highest net at twice full scale, V | at most 1.95 | 2.84 (open) | 2.59 (open) | 2.86 (open) |
+| Samples to recover after twice full scale | at most 2 | 1 | 1 | 1 |
 
-The residue bench's mismatch samples give a spread (one sigma) of 0.00046
-in gain, 0.09 mV in the DAC step and 2.2 mV in the middle DAC level at
-tt, for the model. The comparator's mean offset of -18 mV comes from the
-stage outputs' common mode, which sits under that of the taps, and not
-from its loads (Design failures, entry 56). The flash comparators have no
-bench of their own in CI. A threshold bench run once outside the
-project's files, on the schematic, gave them an offset sigma of 10.4 mV
-over 112 comparators at tt.
+The residue bench's mismatch samples give a spread (one sigma) of 0.00034
+in gain, 0.08 mV in the DAC step and 3.1 mV in the middle DAC level at
+tt, for the model. The comparator's mean offset is -31 mV, against
+-18 mV before the output switch SO (CI run on commit 842822b). Design
+failures, entry 56, traces the earlier figure to the stage outputs'
+common mode, which sits under that of the taps. A copy of one sample's
+deck with SO shorted, run outside the project on commit 82001f0, moved
+its offset by 3 mV. The rest of the shift has not been run apart. The
+flash comparators have no bench of their own in CI. A threshold bench
+run once outside the project's files, on the schematic, gave them an
+offset sigma of 10.4 mV over 112 comparators at tt.
 
 The whole converter's overload sweep (`make overload` on commit 6b5c1db,
 outside CI, extracted stage) reaches codes 0 and 255 at full scale at the
@@ -163,7 +173,8 @@ three corners, with no follower gate above 1.77 V. Every net holds
 1.95 V up to 1.08, 1.06 and 1.08 of full scale at tt, ss_cold and ff_hot,
 where the stage 6 gate then leads, and every case gives a correct code at
 the first sample after its overload. The overload document in doc/ gives
-every case.
+every case. The sweep has not been rerun since the output switch SO and
+the present S0 sizes.
 
 The error budget's behavioural pipeline (`make budget` on commit 96f7b35,
 model, 300 seeds of the measured comparator offsets at tt) gives 47.98 dB
@@ -192,23 +203,24 @@ crossings, and no level-shifter width fits all of them. The flash makes
 no wrong decision at any crossing, and the item is listed with its three
 attempts (design review, section 6). The pipeline's range keeps 2.8% past
 full scale at ss with 1.7 V, 0 C and low R and C, and the step ratios
-stay within 3.94 to 4.01.
+stay within 3.94 to 4.01. S02 has since taken a shorter channel (Design
+failures, entry 70), and the crossings have not been rerun.
 
 ## 5. Run time
 
-That CI run took 22 minutes of wall time on eight cores, within the 30
+That CI run took 31 minutes of wall time on eight cores, past the 30
 minutes aimed at. Its longest check was the converter's spec group
-(1091 s), which the three whole-converter transients lead, as they are
+(1437 s), which the three whole-converter transients lead, as they are
 listed first. Their CPU time on one thread each is given below. Each
 corner's converter bench first runs 28 periods of the whole converter for
-its weights. The run on commit 96f7b35 took 51 minutes and twice the CPU
-time a transient, as the overload sweep and the crossings ran beside it.
+its weights. The CI run on commit 842822b took 22 minutes, before the
+residue and settling benches carried slice 6 and the flash.
 
 | Corner | Transient CPU time (s) | Timepoints |
 |---|---|---|
-| tt | 413 | 31152 |
-| ss_cold | 383 | 31288 |
-| ff_hot | 372 | 29816 |
+| tt | 455 | 30899 |
+| ss_cold | 512 | 31225 |
+| ff_hot | 477 | 29802 |
 
 The comparator bench drives the slice under test from a slice of its own
 and takes 53 s of CPU a sample (14 s with the earlier stand-ins), and the
