@@ -822,16 +822,18 @@ unchanged.
 
 With SO and the wider S0 (entries 67 and 68) in place, the converter's
 block run fitted slice 1's gain at 1.870, 1.890 and 1.849 at tt, ss_cold
-and ff_hot (CI run on commit 82001f0), under the error budget's 1.85 at
-ff_hot, where it had read 1.858 before. Copies of that run at ff_hot with
-one switch changed at a time (scratch decks outside the project, on the
-extracted stage) put 0.0035 of the loss on S02 and 0.0008 on SO. S02
-joins the two halves' stack nodes, so its overlap and junction
-capacitance sits where it lowers the gain, and that capacitance follows
-the width. S02 is now 1.2/0.15 in place of 2/0.25, with 1.7 kohm at
-0.6 V and ss_cold against 1.3 kohm. The converter's block run then fits
-1.855 at ff_hot, and the settling bench reads 18.0 ns at ss_cold against
-17.9 ns before (signoff sim on the extracted stage, single runs).
+and ff_hot (CI run on commit 82001f0, extracted stage), under the error
+budget's 1.85 at ff_hot, where it had read 1.858 before. Copies of that
+run at ff_hot with one switch changed at a time (scratch decks outside
+the project, on the extracted stage) put 0.0035 of the loss on S02 and
+0.0008 on SO. S02 joins the two halves' stack nodes, where its
+capacitance lowers the gain. Halving its width at the same gate area
+(1/0.5) gained 0.0032 in those copies, and the shortest channel at that
+width (1/0.15) 0.0015 more. S02 is now 1.2/0.15 in place of 2/0.25, with
+1.7 kohm at 0.6 V and ss_cold against 1.3 kohm. The converter's block run
+then fits 1.855 at ff_hot, and the settling bench reads 18.0 ns at
+ss_cold against 17.9 ns before (signoff sim on the extracted stage,
+single runs).
 
 71. Residue bench started by the transient fallback
 ===================================================
@@ -845,7 +847,8 @@ at tens of volts. The bench now starts the two phase latches in the state
 that CLK's low level sets, as the clock generator bench does. The
 operating point then converges by dynamic gmin stepping at ss_cold, for
 the stage (gain 1.9007 against 1.9006 before) and for the planted fault
-(gain 0.038), in their decks rerun outside the project with that change.
+(gain 0.038), in their decks rerun outside the project with that change
+on the extracted stage.
 
 72. Decision runs on the wrong side of the trip point, again
 ============================================================
@@ -856,4 +859,4 @@ decision run 0.2 mV under the end of the bracket that had decided low
 decided high, so the trip point had moved by more than 0.2 mV with the
 decisions before it. The decision runs now start 1 mV past the bracket's
 ends, and all 50 samples give a decision time, of 1.41 to 1.57 ns
-(signoff sim of the comparator bench at tt).
+(signoff sim of the comparator bench at tt, extracted stage).

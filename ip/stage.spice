@@ -89,8 +89,8 @@ XHN    VIN VON BAN BBN B2N NH NHB NL NLB PS PSR PA PAB VBN REFP REFN REFP REFN V
 * pulse, so its resistance sets the tail of the previous stage's settling.
 * S0A and S0B keep the gate area of w=0.5 at l=0.5, half the first
 * draft's, whose gate edge shifted the sampled common mode by 18 mV, twice
-* that at the follower gate. S02 sits on the stack node, where its gate
-* capacitance costs gain, so it takes the shortest channel.
+* that at the follower gate. S02 sits on the stack node, where its
+* capacitance costs gain, so it is narrower and takes the shortest channel.
 XS0A   BAP   S0G   BAN   VSS   sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.25 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ 2.8 kohm at 0.6 V and ss_cold, against 10.1 kohm at w=0.5 l=0.5
 XS0B   BBP   S0G   BBN   VSS   sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.25 ad=0.29  as=0.29  pd=2.58  ps=2.58
 XS02   B2P   S0G   B2N   VSS   sky130_fd_pr__nfet_01v8_lvt  w=1.2  l=0.15 ad=0.348 as=0.348 pd=2.98  ps=2.98   $ 1.7 kohm at 0.6 V and ss_cold, 0.18 um2 of gate

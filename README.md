@@ -161,8 +161,8 @@ tt, for the model. The comparator's mean offset is -31 mV, against
 -18 mV before the output switch SO (CI run on commit 842822b). Design
 failures, entry 56, traces the earlier figure to the stage outputs'
 common mode, which sits under that of the taps. A copy of one sample's
-deck with SO shorted, run outside the project on commit 82001f0, moved
-its offset by 3 mV. The rest of the shift has not been run apart. The
+deck with SO shorted, run outside the project on commit 82001f0 with the
+extracted stage, moved its offset by 3 mV. The rest of the shift has not been run apart. The
 flash comparators have no bench of their own in CI. A threshold bench
 run once outside the project's files, on the schematic, gave them an
 offset sigma of 10.4 mV over 112 comparators at tt.
