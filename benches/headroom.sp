@@ -94,7 +94,7 @@ XRHRST  rdn  vdd  rs  0    sky130_fd_pr__nfet_01v8_lvt  w=2    l=0.5  ad=0.58  a
 XRHS0   rdn  vdd  rs  0    sky130_fd_pr__nfet_01v8_lvt  w=0.5  l=0.5  ad=0.145 as=0.145 pd=1.58  ps=1.58
 XRHS3   rdn  vdd  rs  0    sky130_fd_pr__nfet_01v8      w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
 XRHOLD  rdp  0    rs  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2    l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58
-XRK     kd   kg   0   0    sky130_fd_pr__nfet_01v8      w=6    l=1    ad=1.74  as=1.74  pd=12.58 ps=12.58
+XRK     kd   kg   0   0    sky130_fd_pr__nfet_01v8      w=5.3  l=1    ad=1.537 as=1.537 pd=11.18 ps=11.18
 XRHK    kd   kg   0   0    sky130_fd_pr__nfet_01v8      w=6    l=1    ad=1.74  as=1.74  pd=12.58 ps=12.58
 
 * ---- nets
@@ -102,13 +102,13 @@ XRHK    kd   kg   0   0    sky130_fd_pr__nfet_01v8      w=6    l=1    ad=1.74  a
 + v(refp) v(refn) v(vbn) v(p1) v(p1b) v(p1r) v(p2) v(p2b) v(p2r)
 + v(xsh.xhp.g) v(xsh.xhn.g) v(xsh.xhp.ks) v(xsh.xhn.ks)
 + v(xsh.bap) v(xsh.bbp) v(xsh.ban) v(xsh.bbn) v(xsh.s0g)
-+ v(xs1.xst.xhp_x) v(xs1.xst.xhp_g) v(xs1.xst.xhp_ks)
-+ v(xs1.xst.xhn_x) v(xs1.xst.xhn_g) v(xs1.xst.xhn_ks)
++ v(xs1.xst.xhp_x) v(xs1.xst.xhp_g) v(xs1.xst.xhp_sink)
++ v(xs1.xst.xhn_x) v(xs1.xst.xhn_g) v(xs1.xst.xhn_sink)
 + v(xs1.xst.xhp_source) v(xs1.xst.xhn_source)
 + v(xs1.xst.bap) v(xs1.xst.bbp) v(xs1.xst.b2p) v(xs1.xst.ban) v(xs1.xst.bbn) v(xs1.xst.b2n)
 + v(xs1.xst.nh) v(xs1.xst.nhb) v(xs1.xst.nl) v(xs1.xst.nlb) v(xs1.xst.s0g)
-+ v(xs2.xst.xhp_x) v(xs2.xst.xhp_g) v(xs2.xst.xhp_ks)
-+ v(xs2.xst.xhn_x) v(xs2.xst.xhn_g) v(xs2.xst.xhn_ks)
++ v(xs2.xst.xhp_x) v(xs2.xst.xhp_g) v(xs2.xst.xhp_sink)
++ v(xs2.xst.xhn_x) v(xs2.xst.xhn_g) v(xs2.xst.xhn_sink)
 + v(xs2.xst.xhp_source) v(xs2.xst.xhn_source)
 + v(xs2.xst.bap) v(xs2.xst.bbp) v(xs2.xst.b2p) v(xs2.xst.ban) v(xs2.xst.bbn) v(xs2.xst.b2n)
 + v(xs2.xst.nh) v(xs2.xst.nhb) v(xs2.xst.nl) v(xs2.xst.nlb) v(xs2.xst.s0g)
@@ -142,13 +142,13 @@ linearize v(vdd) v(vinp) v(vinn) v(s0p) v(s0n) v(s1p) v(s1n) v(s2p) v(s2n)
 + v(refp) v(refn) v(vbn) v(p1) v(p1b) v(p1r) v(p2) v(p2b) v(p2r)
 + v(xsh.xhp.g) v(xsh.xhn.g) v(xsh.xhp.ks) v(xsh.xhn.ks)
 + v(xsh.bap) v(xsh.bbp) v(xsh.ban) v(xsh.bbn) v(xsh.s0g)
-+ v(xs1.xst.xhp_x) v(xs1.xst.xhp_g) v(xs1.xst.xhp_ks)
-+ v(xs1.xst.xhn_x) v(xs1.xst.xhn_g) v(xs1.xst.xhn_ks)
++ v(xs1.xst.xhp_x) v(xs1.xst.xhp_g) v(xs1.xst.xhp_sink)
++ v(xs1.xst.xhn_x) v(xs1.xst.xhn_g) v(xs1.xst.xhn_sink)
 + v(xs1.xst.xhp_source) v(xs1.xst.xhn_source)
 + v(xs1.xst.bap) v(xs1.xst.bbp) v(xs1.xst.b2p) v(xs1.xst.ban) v(xs1.xst.bbn) v(xs1.xst.b2n)
 + v(xs1.xst.nh) v(xs1.xst.nhb) v(xs1.xst.nl) v(xs1.xst.nlb) v(xs1.xst.s0g)
-+ v(xs2.xst.xhp_x) v(xs2.xst.xhp_g) v(xs2.xst.xhp_ks)
-+ v(xs2.xst.xhn_x) v(xs2.xst.xhn_g) v(xs2.xst.xhn_ks)
++ v(xs2.xst.xhp_x) v(xs2.xst.xhp_g) v(xs2.xst.xhp_sink)
++ v(xs2.xst.xhn_x) v(xs2.xst.xhn_g) v(xs2.xst.xhn_sink)
 + v(xs2.xst.xhp_source) v(xs2.xst.xhn_source)
 + v(xs2.xst.bap) v(xs2.xst.bbp) v(xs2.xst.b2p) v(xs2.xst.ban) v(xs2.xst.bbn) v(xs2.xst.b2n)
 + v(xs2.xst.nh) v(xs2.xst.nhb) v(xs2.xst.nl) v(xs2.xst.nlb) v(xs2.xst.s0g)

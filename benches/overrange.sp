@@ -90,8 +90,8 @@ CDL2    dl2       0        10f
 + v(xs1.xst.nh) v(xs1.xst.nhb) v(xs1.xst.nl) v(xs1.xst.nlb)
 + v(xs1.xst.s0g) v(xs1.xst.s0m) v(xs1.xst.psen)
 + v(xs1.xst.xgh_mid) v(xs1.xst.xghb_mid) v(xs1.xst.xgl_mid) v(xs1.xst.xglb_mid)
-+ v(xs1.xst.xhp_x) v(xs1.xst.xhp_g) v(xs1.xst.xhp_ks)
-+ v(xs1.xst.xhn_x) v(xs1.xst.xhn_g) v(xs1.xst.xhn_ks)
++ v(xs1.xst.xhp_x) v(xs1.xst.xhp_g) v(xs1.xst.xhp_sink)
++ v(xs1.xst.xhn_x) v(xs1.xst.xhn_g) v(xs1.xst.xhn_sink)
 + v(xs1.xst.xhp_source) v(xs1.xst.xhn_source)
 + v(xs1.xch.tail) v(xs1.xch.xa) v(xs1.xch.xb) v(xs1.xch.oa) v(xs1.xch.ob)
 + v(xs1.xch.oan) v(xs1.xch.obn) v(xs1.xch.la) v(xs1.xch.lb) v(xs1.xch.nla) v(xs1.xch.nlb)
@@ -102,8 +102,8 @@ CDL2    dl2       0        10f
 + v(xs2.xst.nh) v(xs2.xst.nhb) v(xs2.xst.nl) v(xs2.xst.nlb)
 + v(xs2.xst.s0g) v(xs2.xst.s0m) v(xs2.xst.psen)
 + v(xs2.xst.xgh_mid) v(xs2.xst.xghb_mid) v(xs2.xst.xgl_mid) v(xs2.xst.xglb_mid)
-+ v(xs2.xst.xhp_x) v(xs2.xst.xhp_g) v(xs2.xst.xhp_ks)
-+ v(xs2.xst.xhn_x) v(xs2.xst.xhn_g) v(xs2.xst.xhn_ks)
++ v(xs2.xst.xhp_x) v(xs2.xst.xhp_g) v(xs2.xst.xhp_sink)
++ v(xs2.xst.xhn_x) v(xs2.xst.xhn_g) v(xs2.xst.xhn_sink)
 + v(xs2.xst.xhp_source) v(xs2.xst.xhn_source)
 + v(xs2.xch.tail) v(xs2.xch.xa) v(xs2.xch.xb) v(xs2.xch.oa) v(xs2.xch.ob)
 + v(xs2.xch.oan) v(xs2.xch.obn) v(xs2.xch.la) v(xs2.xch.lb) v(xs2.xch.nla) v(xs2.xch.nlb)
@@ -136,7 +136,7 @@ foreach node vinp vinn s0p s0n s1p s1n s2p s2n dh1 dl1 dh2 dl2 refp refn vbn t3 
 + xs1.xst.bap xs1.xst.bbp xs1.xst.b2p xs1.xst.ban xs1.xst.bbn xs1.xst.b2n
 + xs1.xst.nh xs1.xst.nhb xs1.xst.nl xs1.xst.nlb xs1.xst.s0g xs1.xst.s0m xs1.xst.psen
 + xs1.xst.xgh_mid xs1.xst.xghb_mid xs1.xst.xgl_mid xs1.xst.xglb_mid
-+ xs1.xst.xhp_x xs1.xst.xhp_g xs1.xst.xhp_ks xs1.xst.xhn_x xs1.xst.xhn_g xs1.xst.xhn_ks
++ xs1.xst.xhp_x xs1.xst.xhp_g xs1.xst.xhp_sink xs1.xst.xhn_x xs1.xst.xhn_g xs1.xst.xhn_sink
 + xs1.xst.xhp_source xs1.xst.xhn_source
 + xs1.xch.tail xs1.xch.xa xs1.xch.xb xs1.xch.oa xs1.xch.ob
 + xs1.xch.oan xs1.xch.obn xs1.xch.la xs1.xch.lb xs1.xch.nla xs1.xch.nlb
@@ -146,7 +146,7 @@ foreach node vinp vinn s0p s0n s1p s1n s2p s2n dh1 dl1 dh2 dl2 refp refn vbn t3 
 + xs2.xst.bap xs2.xst.bbp xs2.xst.b2p xs2.xst.ban xs2.xst.bbn xs2.xst.b2n
 + xs2.xst.nh xs2.xst.nhb xs2.xst.nl xs2.xst.nlb xs2.xst.s0g xs2.xst.s0m xs2.xst.psen
 + xs2.xst.xgh_mid xs2.xst.xghb_mid xs2.xst.xgl_mid xs2.xst.xglb_mid
-+ xs2.xst.xhp_x xs2.xst.xhp_g xs2.xst.xhp_ks xs2.xst.xhn_x xs2.xst.xhn_g xs2.xst.xhn_ks
++ xs2.xst.xhp_x xs2.xst.xhp_g xs2.xst.xhp_sink xs2.xst.xhn_x xs2.xst.xhn_g xs2.xst.xhn_sink
 + xs2.xst.xhp_source xs2.xst.xhn_source
 + xs2.xch.tail xs2.xch.xa xs2.xch.xb xs2.xch.oa xs2.xch.ob
 + xs2.xch.oan xs2.xch.obn xs2.xch.la xs2.xch.lb xs2.xch.nla xs2.xch.nlb

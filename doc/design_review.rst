@@ -505,6 +505,13 @@ that covers it.
      - settling and residue benches
      - 15.6, 18.0 and 14.6 ns, linearity at most 0.063% (CI run on
        2347db4).
+   * - R16
+     - The next slice's floating sinks, charged through SG, held stage
+       outputs off for 21.2 ns at ss, 1.7 V, 70 C.
+     - serious
+     - S3 above 5.3/1 sinks.
+     - settling bench, crossings
+     - 19.5 ns there (signoff sim).
 
 6. Open items and their attempts
 ================================

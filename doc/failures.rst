@@ -860,3 +860,33 @@ decided high, so the trip point had moved by more than 0.2 mV with the
 decisions before it. The decision runs now start 1 mV past the bracket's
 ends, and all 50 samples give a decision time, of 1.41 to 1.57 ns
 (signoff sim of the comparator bench at tt, extracted stage).
+
+73. Stage outputs held off by the next slice's sinks
+====================================================
+
+At ss, 1.7 V and 70 C with high resistance and capacitance the settling
+bench read 21.2 ns against 20 ns (signoff sim on commit 59ee197,
+extracted stage), and the whole converter, clocked at 10 MHz over ten
+levels between plus and minus 0.35 and 0.47 V, gave stage 1 20.5 ns and
+stages 2 to 5 17.0 to 18.1 ns (scratch deck outside the project, same
+corner). The stage's gate was within 0.1 mV of its final value 20 ns
+after turn-on while its output was still 1.1 mV off, and the next
+slice's gate 1.8 mV off, so current still flowed into the next slice
+through S1. With S3 under the sinks, their sources floated while the
+next slice sampled, and SG charged the sinks' channels and sources from
+the previous stage's output through S1, with a tail that lengthened from
+3 to 5 ns. Copies of the bench with one change each (scratch decks
+outside the project, extracted stage, levels of plus and minus 0.49 V)
+bore this out. Without SG in the next slice the stage settled 1.7 and
+2.4 ns sooner at the two levels, while S1, S0 or SO at twice their width
+gained 0.1 to 0.2, 0.4 to 0.5 and 0.8 to 0.9 ns, and a reset pulse of
+about half the length gained 1.1 ns on one level and none on the other. S3 now joins the follower's source to the sinks'
+drains, whose sources sit on VSS, so the sinks hold their drains at VSS
+while the stage samples and SG charges only junctions. Without S3's drop
+in their gate drive, 6/1 units carried 78 uA in place of 66 uA and
+lowered the outputs' common mode by 18 mV, so the units are now 5.3/1,
+which holds it within 2 mV. The settling bench then reads 19.5 ns at
+that crossing and 14.8, 17.0 and 13.6 ns at tt, ss_cold and ff_hot, and
+the whole converter gives stage 1 18.7 ns and stages 2 to 5 16.6 to
+17.4 ns (signoff sim of the settling bench and the same scratch deck,
+extracted stage, single runs).

@@ -18,7 +18,7 @@ XPB    Y     B     VDD   VDD   sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 a
 * and RBX those for the opposite one (NAX, NBX low). Plate, wire and well
 * parasitics come from the extracted layout, which every bench simulates.
 * SOURCE is the follower's source, which SO joins to OUT while the stage
-* amplifies.
+* amplifies. SINK is the sinks' drain, which S3 joins to SOURCE then.
 
 .subckt stage_half IN OUT BA BB B2 NA NAX NB NBX PS PSR PA PAB VBN RA RAX RB RBX VDD VSS
 
@@ -54,26 +54,30 @@ XLAX   BA    NAX   RAX   VDD   sky130_fd_pr__pfet_01v8_lvt  w=2    l=0.35 ad=0.5
 XLB    BB    NB    RB    VDD   sky130_fd_pr__pfet_01v8_lvt  w=2    l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58
 XLBX   BB    NBX   RBX   VDD   sky130_fd_pr__pfet_01v8_lvt  w=2    l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58
 
-* follower in deep n-well, sink and S3
+* follower in deep n-well, sinks and S3
 * The references sit 0.12 V above the first cut's, by the Vgs of this
 * nfet_01v8 over the lvt device, so the gate common mode lands near 1.30 V
 * after the charge that the stack node and the channel take at turn-on.
 * The sink units were w=4 at first. At ss, 1.7 V, 0 C and low capacitance
 * the output fell to 0.197 V with 24 mV of sink margin, and the residue
-* lost about 1 mV at both ends of the range (linearity 0.109%). At w=6 the
-* same 20 uA needs about 40 mV less saturation voltage.
+* lost about 1 mV at both ends of the range (linearity 0.109%). Wider units
+* need less saturation voltage. At 5.3/1 with no drop in their sources they
+* carry the current for which the ladder's level shifters were set.
+* S3 sits above the sinks, so they hold their drains at VSS while the stage
+* samples, and SG charges no channel from the previous stage's output.
 XF     VDD   G     SOURCE SOURCE sky130_fd_pr__nfet_01v8    w=8    l=0.5  ad=2.32  as=2.32  pd=16.58 ps=16.58  $ 10 uA/um, gm 720 uS into 600 fF, gain 0.983
-XK1    SOURCE VBN  KS    VSS   sky130_fd_pr__nfet_01v8      w=6    l=1    ad=1.74  as=1.74  pd=12.58 ps=12.58  $ mirror unit, 20 uA, gm/gds 160, low Vdsat for the output's headroom
-XK2    SOURCE VBN  KS    VSS   sky130_fd_pr__nfet_01v8      w=6    l=1    ad=1.74  as=1.74  pd=12.58 ps=12.58  $ mirror unit
-XK3    SOURCE VBN  KS    VSS   sky130_fd_pr__nfet_01v8      w=6    l=1    ad=1.74  as=1.74  pd=12.58 ps=12.58  $ mirror unit
-XK4    SOURCE VBN  KS    VSS   sky130_fd_pr__nfet_01v8      w=6    l=1    ad=1.74  as=1.74  pd=12.58 ps=12.58  $ mirror unit
-XS3    KS    PA    VSS   VSS   sky130_fd_pr__nfet_01v8      w=5    l=0.15 ad=1.45  as=1.45  pd=10.58 ps=10.58  $ 160 ohm, 13 mV at 80 uA
+XS3    SOURCE PA   SINK  VSS   sky130_fd_pr__nfet_01v8      w=5    l=0.15 ad=1.45  as=1.45  pd=10.58 ps=10.58  $ 160 ohm, 11 mV at 68 uA
+XK1    SINK  VBN   VSS   VSS   sky130_fd_pr__nfet_01v8      w=5.3  l=1    ad=1.537 as=1.537 pd=11.18 ps=11.18  $ mirror unit, 17 uA
+XK2    SINK  VBN   VSS   VSS   sky130_fd_pr__nfet_01v8      w=5.3  l=1    ad=1.537 as=1.537 pd=11.18 ps=11.18  $ mirror unit
+XK3    SINK  VBN   VSS   VSS   sky130_fd_pr__nfet_01v8      w=5.3  l=1    ad=1.537 as=1.537 pd=11.18 ps=11.18  $ mirror unit
+XK4    SINK  VBN   VSS   VSS   sky130_fd_pr__nfet_01v8      w=5.3  l=1    ad=1.537 as=1.537 pd=11.18 ps=11.18  $ mirror unit
 
 * output switch
 * While the stage samples, SG ties the gate to the source, and with it
 * whatever hangs on OUT. SO keeps the next slice's comparators, and the
 * flash's input capacitors behind slice 6, off the previous stage's output
-* in that phase. The sinks sit on the source, so SO carries no DC current.
+* in that phase. S3 and the sinks sit on the source, so SO carries no DC
+* current.
 XSO    SOURCE PA   OUT   VSS   sky130_fd_pr__nfet_01v8_lvt  w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58  $ 270 ohm at 0.6 V and ss_cold, 1.1 kohm at the range's top
 .ends stage_half
 

@@ -36,7 +36,7 @@ LAX = (2.0, 0.35)
 LB = (2.0, 0.35)
 LBX = (2.0, 0.35)
 XF = (8.0, 0.5)
-K1 = K2 = K3 = K4 = (6.0, 1.0)
+K1 = K2 = K3 = K4 = (5.3, 1.0)
 S3 = (5.0, 0.15)
 SO = (6.0, 0.15)
 S0A = (1.0, 0.25)
@@ -531,24 +531,32 @@ def side(d):
         point = mid(name, "gate")
         to_bus(d, point[0], point[1], bx(bus))
 
-    # SOURCE: SG, the follower's source, the sinks' drains and SO
+    # SOURCE: SG, the follower's source, SO and S3
     sg_left = mid("SG", "left")
     source = dev["XF"]["left"]
     d.wire("met1", [sg_left, (centre(source)[0], sg_left[1]), (centre(source)[0], source[3] - 100)])
     k = [dev[name] for name in ("K1", "K2", "K3", "K4")]
-    source_y = k[0]["box"][3] - 400
-    ks_y = k[0]["box"][1] + 400
-    for one in k:
-        d.via(centre(one["right"])[0], source_y, "met1", "met2")
-        d.via(centre(one["left"])[0], ks_y, "met1", "met2")
-    d.via(centre(source)[0], source_y, "met1", "met2")
-    d.via(centre(dev["SO"]["left"])[0], source_y, "met1", "met2")
-    d.wire("met2", [(centre(k[0]["right"])[0], source_y), (centre(source)[0], source_y)])
     s3 = dev["S3"]
-    d.via(centre(s3["right"])[0], ks_y, "met1", "met2")
-    d.wire("met2", [(centre(s3["right"])[0], ks_y), (centre(k[-1]["left"])[0], ks_y)])
+    source_y = s3["box"][3] - 400
+    for pad in (source, dev["SO"]["left"], s3["left"]):
+        d.via(centre(pad)[0], source_y, "met1", "met2")
+    d.wire("met2", [(centre(s3["left"])[0], source_y), (centre(source)[0], source_y)])
 
-    # sinks: gates on VBN, S3 on PA, S3's source on its p-tap and VSS
+    # SINK: the sinks' drains and S3
+    # VSS: the sinks' sources and the row's p-tap
+    s3_tap = dev["S3_TAP"]
+    sink_y = (k[0]["box"][1] + k[0]["box"][3]) // 2
+    vss_y = k[0]["box"][1] + 400
+    for one in k:
+        d.via(centre(one["right"])[0], sink_y, "met1", "met2")
+        d.via(centre(one["left"])[0], vss_y, "met1", "met2")
+    d.via(centre(s3["right"])[0], sink_y, "met1", "met2")
+    d.via(centre(s3_tap)[0], vss_y, "met1", "met2")
+    d.wire("met2", [(centre(s3["right"])[0], sink_y), (centre(k[-1]["right"])[0], sink_y)])
+    d.wire("met2", [(centre(s3_tap)[0], vss_y), (centre(k[-1]["left"])[0], vss_y)])
+    to_bus(d, centre(s3_tap)[0], centre(s3_tap)[1] + 600, bx("VSS"))
+
+    # gates: the sinks on VBN, S3 on PA
     gates = [centre(one["gate"]) for one in k]
     d.wire("met1", [gates[0], gates[-1]], 290)
     vbn_y = max(gates[0][1], centre(s3["gate"])[1]) + 700
@@ -557,9 +565,6 @@ def side(d):
     d.via(bx("VBN"), vbn_y, "met2", "met3")
     d.bus_low[bx("VBN")] = min(vbn_y, d.bus_low.get(bx("VBN"), vbn_y))
     to_bus(d, centre(s3["gate"])[0], centre(s3["gate"])[1], bx("PA"))
-    s3_tap = dev["S3_TAP"]
-    d.wire("met1", [(centre(s3_tap)[0], centre(s3_tap)[1]), (centre(s3["left"])[0], centre(s3_tap)[1])])
-    to_bus(d, centre(s3_tap)[0], centre(s3_tap)[1] + 600, bx("VSS"))
 
     # SO: OUT on its right pad alone. Its PA run leaves below the row, far
     # from the VBN run, because each PA edge already kicks VBN through S3.

@@ -73,7 +73,7 @@ def switch_list():
             vin, out = phases["in"][side], phases["out"][side]
             suffix = "p" if half == "xhp" else "n"
             x, gate, source = f"{stage}.{half}_x", f"{stage}.{half}_g", f"{stage}.{half}_source"
-            sink_source = f"{stage}.{half}_ks"
+            sink = f"{stage}.{half}_sink"
             bottom_a, bottom_b, bottom_2 = (f"{stage}.ba{suffix}", f"{stage}.bb{suffix}",
                                             f"{stage}.b2{suffix}")
             high, opposite = references[half]
@@ -90,7 +90,7 @@ def switch_list():
                 ("dac", "xrdac", "p", f"{stage}.nhb", bottom_a, opposite),
                 ("dac", "xrdac", "p", f"{stage}.nl", bottom_b, high),
                 ("dac", "xrdac", "p", f"{stage}.nlb", bottom_b, opposite),
-                ("s3", "xrs3", "n", phases["pa"], sink_source, "0"),
+                ("s3", "xrs3", "n", phases["pa"], source, sink),
             ]
         switches += [("s0", "xrs0", "n", f"{stage}.s0g", f"{stage}.bap", f"{stage}.ban"),
                      ("s0", "xrs0", "n", f"{stage}.s0g", f"{stage}.bbp", f"{stage}.bbn"),
@@ -104,7 +104,7 @@ def sink_list():
              for half, out in (("xhp", "s0p"), ("xhn", "s0n"))]
     for name, phases in SLICES.items():
         for side, half in enumerate(("xhp", "xhn")):
-            sinks.append(("stage_sink", "xrk", f"{name}.xst.{half}_source", f"{name}.xst.{half}_ks", phases["pa"]))
+            sinks.append(("stage_sink", "xrk", f"{name}.xst.{half}_sink", "0", phases["pa"]))
     return sinks
 
 

@@ -95,10 +95,10 @@ def test_pmos_overdrive_takes_the_higher_net_and_a_low_gate():
 def test_sink_margin_and_a_sink_that_never_conducts():
     nets = headroom.Nets(all_nets())
     saturation = {replica: (SWEEP, np.full(SWEEP.size, SATURATION)) for replica in SINK_REPLICAS}
-    sink = ("stage_sink", "xrk", "s1p", "xs1.xst.xhp_ks", "p1")
+    sink = ("sh_sink", "xrhk", "s0p", "xsh.xhp.ks", "p2")
     value, _ = margin(nets, saturation, sink, SUPPLY, WINDOW)
     assert value == pytest.approx(0.5 - 0.01 - SATURATION)
-    nets.columns["p1"] = np.zeros(TIME.size)
+    nets.columns["p2"] = np.zeros(TIME.size)
     with pytest.raises(MeasureError, match="never conducts"):
         margin(nets, saturation, sink, SUPPLY, WINDOW)
 
@@ -135,18 +135,18 @@ def run_main(tmp_path, monkeypatch, capsys, nets):
 def test_main_on_known_nets(tmp_path, monkeypatch, capsys):
     figures = run_main(tmp_path, monkeypatch, capsys, all_nets())
     assert figures["s1_overdrive_v"] == pytest.approx(SUPPLY - 0.5 - THRESHOLD)
-    assert figures["s3_overdrive_v"] == pytest.approx(SUPPLY - THRESHOLD)
+    assert figures["s3_overdrive_v"] == pytest.approx(SUPPLY - 0.5 - THRESHOLD)
     assert figures["sh_hold_overdrive_v"] == pytest.approx(1.17 - THRESHOLD)
     assert figures["s4_overdrive_v"] == pytest.approx(0.5 - THRESHOLD)
     assert figures["worst_overdrive_v"] == pytest.approx(0.5 - THRESHOLD)
-    assert figures["stage_sink_margin_v"] == pytest.approx(0.5 - 0.01 - SATURATION)
+    assert figures["stage_sink_margin_v"] == pytest.approx(0.5 - SATURATION)
 
 
 def test_main_finds_the_low_sink(tmp_path, monkeypatch, capsys):
     nets = all_nets()
-    nets["xs2.xst.xhn_source"] = np.full(TIME.size, 0.15)
+    nets["xs2.xst.xhn_sink"] = np.full(TIME.size, 0.15)
     figures = run_main(tmp_path, monkeypatch, capsys, nets)
-    assert figures["worst_sink_margin_v"] == pytest.approx(0.15 - 0.01 - SATURATION)
+    assert figures["worst_sink_margin_v"] == pytest.approx(0.15 - SATURATION)
     assert figures["sh_sink_margin_v"] == pytest.approx(0.5 - 0.01 - SATURATION)
 
 

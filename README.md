@@ -53,8 +53,11 @@ The blocks and their ports are listed in the table below.
 Each stage holds four 150 fF cap_mim_m3_1 units a half (C1a, C1b and two
 for C2), nfet_01v8_lvt switches for S1, SG, S0, the bottom-plate reset
 and the output switch SO, and an nfet_01v8 follower (W/L 8/0.5) in its
-own deep n-well with its p-well on its source, over a sink of four 6/1
-mirror units (80 uA) that S3 switches on only while the stage amplifies.
+own deep n-well with its p-well on its source, over a sink of four 5.3/1
+mirror units that S3 joins to the follower's source only while the stage
+amplifies. With S3 above the sinks, they hold their drains at VSS while
+the stage samples, and SG has only junctions to charge from the previous
+stage (Design failures, entry 73).
 SO (6/0.15) joins the follower's source to the stage output only while
 the stage amplifies. While the stage samples, SG ties the follower's gate
 to its source, and SO keeps whatever loads the output (the next slice's
