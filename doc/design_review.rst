@@ -511,7 +511,7 @@ that covers it.
      - serious
      - S3 above 5.3/1 sinks.
      - settling bench, crossings
-     - 19.5 ns there (signoff sim).
+     - 19.5 ns there (make crossings on a3cf855).
 
 6. Open items and their attempts
 ================================
@@ -587,8 +587,9 @@ reset pulse's falling edge (Design failures, entry 52) and is met.
        crossing. Best figure 42.9 mV (W/L 5/2). With REFP - REFN at 0.54 V
        and the ladder's end segments the ladder sits 44.4, 41.1 and
        -40.9 mV off (make crossings on commit 96f7b35). With the output
-       switch SO (R15) it sits 57.8, 57.1 and -26.0 mV off, and -10.8 mV
-       at ss, 1.7 V and 70 C (make crossings on commit 0eb3b4d).
+       switch SO (R15) and S3 above the sinks (R16) it sits 55.7, 56.5 and
+       -27.3 mV off, and -10.3 mV at ss, 1.7 V and 70 C (make crossings on
+       commit a3cf855).
 
 7. Review of the drawn stage
 ============================

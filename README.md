@@ -176,8 +176,8 @@ three corners, with no follower gate above 1.77 V. Every net holds
 1.95 V up to 1.08, 1.06 and 1.08 of full scale at tt, ss_cold and ff_hot,
 where the stage 6 gate then leads, and every case gives a correct code at
 the first sample after its overload. The overload document in doc/ gives
-every case. The sweep has not been rerun since the output switch SO and
-the present S0 sizes.
+every case. The sweep has not been rerun since the output switch SO, the
+present S0 sizes and S3's move above the sinks.
 
 The error budget's behavioural pipeline (`make budget` on commit 96f7b35,
 model, 300 seeds of the measured comparator offsets at tt) gives 47.98 dB
@@ -196,18 +196,17 @@ is the crossing-corner document in doc/. The residue bench also runs 10
 fixed-seed mismatch samples at tt in CI, whose spread of gain, step and
 middle DAC level the results give, and the comparator bench 50.
 
-The crossings run on commit 0eb3b4d (extracted stage) meets every row at
-every crossing except two, both listed in `signoff/pending`. The stage
-settles in 21.2 ns at ss, 1.7 V and 70 C against 20 ns, and in 16.2 to
-17.9 ns at the other crossings. The ladder's common mode sits 57.8, 57.1,
--10.8 and -26.0 mV from the flash inputs against 20 mV. The stage
-outputs' common mode moves 112 mV with the capacitor corner between the
-crossings, and no level-shifter width fits all of them. The flash makes
-no wrong decision at any crossing, and the item is listed with its three
-attempts (design review, section 6). The pipeline's range keeps 2.8% past
-full scale at ss with 1.7 V, 0 C and low R and C, and the step ratios
-stay within 3.94 to 4.01. S02 has since taken a shorter channel (Design
-failures, entry 70), and the crossings have not been rerun.
+The crossings run on commit a3cf855 (extracted stage) meets every row at
+every crossing except one, listed in `signoff/pending`. The ladder's
+common mode sits 55.7, 56.5, -10.3 and -27.3 mV from the flash inputs
+against 20 mV. The stage outputs' common mode moves 112 mV with the
+capacitor corner between the crossings, and no level-shifter width fits
+all of them. The flash makes no wrong decision at any crossing, and the
+item is listed with its three attempts (design review, section 6). The
+stage settles in 19.5 ns at ss, 1.7 V and 70 C with high R and C, and in
+14.0 to 16.8 ns at the other crossings. The pipeline's range keeps 2.6%
+past full scale at ss with 1.7 V, 0 C and low R and C, and the step
+ratios stay within 3.94 to 4.00.
 
 ## 5. Run time
 
