@@ -66,10 +66,10 @@ previous stage (Design failures, entry 67). REFP and REFN are
 applied at 1.69 V and 1.15 V (benches/levels.spice). Their difference of
 0.54 V sets the DAC step S, 0.46 V at tt once the gate and stack-node
 parasitics share the charge, so that each stage keeps its residue in range
-up to S/(G - 1), 4.5% past the S/H's full-scale output at tt. Their mean
+up to S/(G - 1), 4.6% past the S/H's full-scale output at tt. Their mean
 sets the gate common mode, which lands at 1.24 to 1.27 V after the
 follower's turn-on loss and the channel charge of S1 (flash bench in the
-CI run on commit 2347db4, extracted stage), within 58 mV of the planned
+CI run on commit fe604fc, extracted stage), within 59 mV of the planned
 1.30 V. The S/H uses the same follower device
 at 60 uA over 2 x 100 fF a half, and a small switch drains its output
 while stage 1 resets its plates to it (design review, repair R7). The
@@ -91,7 +91,7 @@ switch can pass it. The design review (finding 17) records the case.
 
 ## 3. Results
 
-The figures below come from `.ci/run` on a clean clone of commit 2347db4
+The figures below come from `.ci/run` on a clean clone of commit fe604fc
 with an empty HOME, which ran `signoff run signoff/adc.toml` and then
 `signoff run signoff/stage.toml`. Every bench that uses the stage
 simulated its C-only extraction (signoff's tables call these figures
@@ -106,14 +106,14 @@ each corner.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Stage gain (extracted) | 1.8 to 1.97 | 1.884 | 1.901 | 1.866 |
-| Residue linearity, % of FS (extracted) | at most 0.1 | 0.053 | 0.063 | 0.035 |
-| Stage settling to 0.1%, ns (extracted) | at most 20 | 15.6 | 18.0 | 14.6 |
-| Stage settling for 30 MS/s, ns (stretch) | at most 13 | 15.6 (missed) | 18.0 (missed) | 14.6 (missed) |
-| Comparator offset, mean less and plus 3 sigma of 50 samples, mV | within 60 | -52.1 and -9.6 | | |
-| Whole-converter SNDR, dB | at least 45 at tt, 44 elsewhere | 48.2 | 48.3 | 48.1 |
-| Whole-converter SFDR, dB | none | 56.0 | 56.2 | 55.8 |
-| Power, VDD and IBIAS, mW | at most 3 at tt | 1.48 | 1.32 | 1.67 |
+| Stage gain (extracted) | 1.8 to 1.97 | 1.882 | 1.898 | 1.863 |
+| Residue linearity, % of FS (extracted) | at most 0.1 | 0.057 | 0.049 | 0.034 |
+| Stage settling to 0.1%, ns (extracted) | at most 20 | 14.8 | 17.0 | 13.6 |
+| Stage settling for 30 MS/s, ns (stretch) | at most 13 | 14.8 (missed) | 17.0 (missed) | 13.6 (missed) |
+| Comparator offset, mean less and plus 3 sigma of 50 samples, mV | within 60 | -53.8 and -11.8 | | |
+| Whole-converter SNDR, dB | at least 45 at tt, 44 elsewhere | 47.3 | 48.3 | 48.7 |
+| Whole-converter SFDR, dB | none | 55.0 | 54.8 | 57.2 |
+| Power, VDD and IBIAS, mW | at most 3 at tt | 1.49 | 1.33 | 1.68 |
 | Model SNDR and SFDR, model agreement | | not built | not built | not built |
 
 The residue and settling benches chain the stage under test, slice 6
@@ -127,46 +127,46 @@ slowed to 10 MHz so that every residue reaches its final value.
 The converter's record is 64 samples long, where an ideal 8-bit quantiser
 gives 48.2 to 50.3 dB depending on the sine's phase. The weights take the
 S/H's gain and slice 1's gain and step from a staircase through the whole
-converter at the same corner: 0.984, 1.876 and 0.459 V at tt.
+converter at the same corner: 0.984, 1.873 and 0.459 V at tt.
 
 The design review's own bounds are goals of the same run, shown in the
 next table. The one miss is listed in `signoff/pending` with its reason.
 
 | Goal | Bound | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Stage gain (extracted) | at least 1.85 | 1.884 | 1.901 | 1.866 |
-| Stage gain in the converter's block run | at least 1.85 | 1.876 | 1.895 | 1.855 |
-| Stage gain over 10 mismatch samples | 1.85 to 1.97 | 1.884 to 1.885 | | |
-| Residue linearity over 10 mismatch samples, % of FS | at most 0.1 | 0.044 to 0.067 | | |
-| Pipeline range (S - abs(c))/(G - 1) past the S/H's full scale, % | at least 2 | 4.54 | 4.13 | 4.82 |
-| The same over 10 mismatch samples, % | at least 2 | 2.94 to 4.42 | | |
-| Residue memory, % of FS (extracted) | at most 0.1 | 0.001 | 0.004 | 0.018 |
-| Comparator offset, sigma of 50 samples, mV | at most 10 | 7.09 | | |
-| Start-up drift of the gate common mode, mV | at most 10 | 0.001 | 0.016 | 0.006 |
-| Gate common mode against 1.30 V, mV | at most 100 | 40.2 | 30.7 | 54.7 |
-| Least switch overdrive while on, V | at least 0.15 | 0.373 | 0.247 | 0.506 |
-| Least sink margin while on, V | at least 0 | 0.125 | 0.107 | 0.134 |
-| S/H third harmonic at 9.69 MHz, dBc | at most -60 | -77.4 | -75.6 | -70.3 |
+| Stage gain (extracted) | at least 1.85 | 1.882 | 1.898 | 1.863 |
+| Stage gain in the converter's block run | at least 1.85 | 1.873 | 1.892 | 1.852 |
+| Stage gain over 10 mismatch samples | 1.85 to 1.97 | 1.881 to 1.882 | | |
+| Residue linearity over 10 mismatch samples, % of FS | at most 0.1 | 0.046 to 0.069 | | |
+| Pipeline range (S - abs(c))/(G - 1) past the S/H's full scale, % | at least 2 | 4.63 | 4.22 | 4.97 |
+| The same over 10 mismatch samples, % | at least 2 | 2.97 to 4.62 | | |
+| Residue memory, % of FS (extracted) | at most 0.1 | 0.004 | 0.001 | 0.014 |
+| Comparator offset, sigma of 50 samples, mV | at most 10 | 7.01 | | |
+| Start-up drift of the gate common mode, mV | at most 10 | 0.041 | 0.018 | 0.000 |
+| Gate common mode against 1.30 V, mV | at most 100 | 36.9 | 30.9 | 50.6 |
+| Least switch overdrive while on, V | at least 0.15 | 0.302 | 0.194 | 0.429 |
+| Least sink margin while on, V | at least 0 | 0.122 | 0.102 | 0.129 |
+| S/H third harmonic at 9.69 MHz, dBc | at most -60 | -79.6 | -77.2 | -72.2 |
 | Wrong flash decisions | 0 | 0 | 0 | 0 |
-| Ladder against flash input common mode, mV | at most 20 | 13.5 | 13.5 | 6.5 |
-| Slice 6's DAC step over the flash step (flash bench) | 3.9 to 4.1 | 3.995 | 4.020 | 3.971 |
-| Stages' DAC step over the flash step (bias bench) | 3.9 to 4.1 | 3.971 | 4.012 | 3.980 |
-| Stage thresholds inside the redundancy, mV | at least 60 | 145.3 | 140.5 | 149.6 |
-| VBN kick and recovery to 1 mV | 100 mV, 22 ns | 50 mV, 18.6 ns | 48 mV, 18.4 ns | 47 mV, 19.0 ns |
+| Ladder against flash input common mode, mV | at most 20 | 13.2 | 14.3 | 9.2 |
+| Slice 6's DAC step over the flash step (flash bench) | 3.9 to 4.1 | 4.002 | 4.016 | 3.965 |
+| Stages' DAC step over the flash step (bias bench) | 3.9 to 4.1 | 3.964 | 4.010 | 3.970 |
+| Stage thresholds inside the redundancy, mV | at least 60 | 144.0 | 140.4 | 149.7 |
+| VBN kick and recovery to 1 mV | 100 mV, 22 ns | 22 mV, 17.6 ns | 23 mV, 17.6 ns | 21 mV, 17.9 ns |
 | P1 and P2 non-overlap, ns | at least 0.2 | 0.35 | 0.45 | 0.29 |
 | Reset pulse, ns | 3 to 5 | 3.80 | 4.33 | 3.46 |
-| Highest net at twice full scale, V | at most 1.95 | 2.84 (open) | 2.59 (open) | 2.86 (open) |
+| Highest net at twice full scale, V | at most 1.95 | 2.78 (open) | 2.59 (open) | 2.72 (open) |
 | Samples to recover after twice full scale | at most 2 | 1 | 1 | 1 |
 
-The residue bench's mismatch samples give a spread (one sigma) of 0.00034
-in gain, 0.08 mV in the DAC step and 3.1 mV in the middle DAC level at
-tt, for the model. The comparator's mean offset is -31 mV, against
+The residue bench's mismatch samples give a spread (one sigma) of 0.00042
+in gain, 0.09 mV in the DAC step and 3.2 mV in the middle DAC level at
+tt, for the model. The comparator's mean offset is -33 mV, against
 -18 mV before the output switch SO (CI run on commit 842822b). Design
 failures, entry 56, traces the earlier figure to the stage outputs'
 common mode, which sits under that of the taps. A copy of one sample's
 deck with SO shorted, run outside the project on commit 82001f0 with the
-extracted stage, moved its offset by 3 mV. The rest of the shift has not been run apart. The
-flash comparators have no bench of their own in CI. A threshold bench
+extracted stage, moved its offset by 3 mV. The rest of the shift has
+not been run apart. The flash comparators have no bench of their own in CI. A threshold bench
 run once outside the project's files, on the schematic, gave them an
 offset sigma of 10.4 mV over 112 comparators at tt.
 
@@ -210,9 +210,9 @@ ratios stay within 3.94 to 4.00.
 
 ## 5. Run time
 
-That CI run took 31 minutes of wall time on eight cores, past the 30
+That CI run took 34 minutes of wall time on eight cores, past the 30
 minutes aimed at. Its longest check was the converter's spec group
-(1437 s), which the three whole-converter transients lead, as they are
+(1534 s), which the three whole-converter transients lead, as they are
 listed first. Their CPU time on one thread each is given below. Each
 corner's converter bench first runs 28 periods of the whole converter for
 its weights. The CI run on commit 842822b took 22 minutes, before the
@@ -220,9 +220,9 @@ residue and settling benches carried slice 6 and the flash.
 
 | Corner | Transient CPU time (s) | Timepoints |
 |---|---|---|
-| tt | 455 | 30899 |
-| ss_cold | 512 | 31225 |
-| ff_hot | 477 | 29802 |
+| tt | 556 | 30787 |
+| ss_cold | 577 | 31153 |
+| ff_hot | 530 | 29684 |
 
 The comparator bench drives the slice under test from a slice of its own
 and takes 53 s of CPU a sample (14 s with the earlier stand-ins), and the
