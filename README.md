@@ -107,9 +107,9 @@ each corner.
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | Stage gain (extracted) | 1.8 to 1.97 | 1.882 | 1.898 | 1.863 |
-| Residue linearity, % of FS (extracted) | at most 0.1 | 0.057 | 0.049 | 0.034 |
-| Stage settling to 0.1%, ns (extracted) | at most 20 | 14.8 | 17.0 | 13.6 |
-| Stage settling for 30 MS/s, ns (stretch) | at most 13 | 14.8 (missed) | 17.0 (missed) | 13.6 (missed) |
+| Residue linearity, % of FS (extracted, stage into slice 6 and the flash) | at most 0.1 | 0.057 | 0.049 | 0.034 |
+| Stage settling to 0.1%, ns (extracted, stage into slice 6 and the flash, 28 levels over +-0.5 V at 10 MHz) | at most 20 | 14.8 | 17.0 | 13.6 |
+| Stage settling for 30 MS/s, ns (stretch, same bench and levels) | at most 13 | 14.8 (missed) | 17.0 (missed) | 13.6 (missed) |
 | Comparator offset, mean less and plus 3 sigma of 50 samples, mV | within 60 | -53.8 and -11.8 | | |
 | Whole-converter SNDR, dB | at least 45 at tt, 44 elsewhere | 47.3 | 48.3 | 48.7 |
 | Whole-converter SFDR, dB | none | 55.0 | 54.8 | 57.2 |
@@ -120,9 +120,15 @@ The residue and settling benches chain the stage under test, slice 6
 and the flash, as the converter chains slices 5 and 6 and the flash. The
 linearity is the worse of the stage's residue, read where slice 6 samples
 it, and slice 6's residue, read where the flash samples it. The settling
-time is the worst of either stage over 24 levels spread across +-0.49 V
-and two levels aimed next to the comparator thresholds, with the clock
-slowed to 10 MHz so that every residue reaches its final value.
+time is the worst of either stage over 28 levels, plus and minus 0.5 V,
+24 levels spread across +-0.49 V and two levels aimed next to the
+comparator thresholds, with the clock
+slowed to 10 MHz so that every residue reaches its final value. The
+stage under test thus sees the load of stage 5 in the converter, and
+meets both rows at every corner here and at every crossing, with 19.5 ns
+of settling at ss, 1.7 V and 70 C with high R and C (make crossings on
+commit a3cf855). No bench of the project times stages 1 to 4 in the
+whole converter.
 
 The converter's record is 64 samples long, where an ideal 8-bit quantiser
 gives 48.2 to 50.3 dB depending on the sine's phase. The weights take the
@@ -166,9 +172,10 @@ failures, entry 56, traces the earlier figure to the stage outputs'
 common mode, which sits under that of the taps. A copy of one sample's
 deck with SO shorted, run outside the project on commit 82001f0 with the
 extracted stage, moved its offset by 3 mV. The rest of the shift has
-not been run apart. The flash comparators have no bench of their own in CI. A threshold bench
-run once outside the project's files, on the schematic, gave them an
-offset sigma of 10.4 mV over 112 comparators at tt.
+not been run apart. The flash comparators have no bench of their own in
+CI. A threshold bench run once outside the project's files, on the
+schematic, gave them an offset sigma of 10.4 mV over 112 comparators at
+tt.
 
 The whole converter's overload sweep (`make overload` on commit 6b5c1db,
 outside CI, extracted stage) reaches codes 0 and 255 at full scale at the
@@ -230,6 +237,9 @@ bias bench, loaded by the S/H, six slices and the flash, 127 to 263 s a
 corner (single runs on commits 0e5d4e5 and 5f6b056).
 
 ## 6. Use
+
+Drive VINP and VINN about a 0.45 V common mode from a 100 ohm
+differential source. Every figure here was taken there.
 
 Two commands do all the set-up on a fresh machine of this project's kind
 (ngspice, Icarus Verilog, Magic, Netgen, KLayout, the sky130A kit under
