@@ -880,9 +880,10 @@ outside the project, extracted stage, levels of plus and minus 0.49 V)
 bore this out. Without SG in the next slice the stage settled 1.7 and
 2.4 ns sooner at the two levels, while S1, S0 or SO at twice their width
 gained 0.1 to 0.2, 0.4 to 0.5 and 0.8 to 0.9 ns, and a reset pulse of
-about half the length gained 1.1 ns on one level and none on the other. S3 now joins the follower's source to the sinks'
-drains, whose sources sit on VSS, so the sinks hold their drains at VSS
-while the stage samples and SG charges only junctions. Without S3's drop
+about half the length gained 1.1 ns on one level and none on the other.
+S3 now joins the follower's source to the sinks' drains, whose sources
+sit on VSS, so the sinks hold their drains at VSS while the stage
+samples and SG charges only junctions. Without S3's drop
 in their gate drive, 6/1 units carried 78 uA in place of 66 uA and
 lowered the outputs' common mode by 18 mV, so the units are now 5.3/1,
 which holds it within 2 mV. The settling bench then reads 19.5 ns at
