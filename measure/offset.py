@@ -22,12 +22,12 @@ def read_search(path):
     return np.array(rows)
 
 
-def trip_offset(rows, supply):
+def trip_offset(rows, supply, reference_range=REFERENCE_RANGE):
     """Input-referred offset in V: input less reference difference at the trip."""
     x, vin, vref, out = rows.T
     if np.any((vin < INPUT_RANGE[0]) | (vin > INPUT_RANGE[1])):
         raise MeasureError("an input difference lies outside its range (failed measure)")
-    if np.any((vref < REFERENCE_RANGE[0]) | (vref > REFERENCE_RANGE[1])):
+    if np.any((vref < reference_range[0]) | (vref > reference_range[1])):
         raise MeasureError("a reference difference lies outside its range (failed measure)")
     if min(abs(out[0]), abs(out[1])) < 0.8 * supply:
         raise MeasureError("an end of the span ended undecided")
