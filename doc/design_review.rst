@@ -512,6 +512,13 @@ that covers it.
      - S3 above 5.3/1 sinks.
      - settling bench, crossings
      - 19.5 ns there (make crossings on a3cf855).
+   * - R17
+     - In the converter, slice 2's comparators tripped 44 mV inside their
+       thresholds, as P let go of their inputs mid-integration.
+     - serious
+     - Tail 3/0.15, P 0.38 ns after CK.
+     - trip bench
+     - -11.7, -12.4, -9.6 mV at tt, ss_cold, ff_hot (single runs).
 
 6. Open items and their attempts
 ================================

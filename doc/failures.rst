@@ -891,3 +891,45 @@ that crossing and 14.8, 17.0 and 13.6 ns at tt, ss_cold and ff_hot, and
 the whole converter gives stage 1 18.7 ns and stages 2 to 5 16.6 to
 17.4 ns (signoff sim of the settling bench and the same scratch deck,
 extracted stage, single runs).
+
+74. Comparators deciding after P let go of their inputs
+=======================================================
+
+In the whole converter, slice 2's comparators tripped inside their
+thresholds by 43.7 mV on average at tt, so that the mean less and plus 3
+sigma over 16 samples read -71.0 and 60.8 mV (trip bench, signoff sim
+on commit 5461fc7, extracted stage). Each comparator fires on CK as S0
+opens, and P fell 0.26 ns later, when S1 opens and the driving stage's
+S3 and SO let go of the comparator's inputs. With a tail of 1.5 um the
+pairs were still integrating then, so the channel charge of those
+switches and the comparator's own kick landed on inputs that nothing
+drove.
+
+Three repairs of the clock alone were tried and taken back (single runs,
+extracted stage). A P falling 0.52 to 1.06 ns after CK gave offsets of
+-18 to -20 mV at tt, ss_cold and ff_hot, but S1 then stayed closed
+through the kick, and the stage kept more of it. At ss, 1.7 V and 0 C
+with low R and C the range margin fell from 2.6% to 1.0 to 1.3%, and at
+ff, 1.7 V and 70 C the linearity rose from 0.035% to 0.10 to 0.17%. S1
+and SG on P as before, with S3, SO, the DAC legs, S4 and the S/H's hold
+on a late phase 1.05 ns after CK, gave -37 mV at tt, and the S/H's
+full-scale output rose 0.6% at the first crossing, whose range margin
+fell to 1.8%. The same with CK 0.5 ns after S1 opens gave -8.8 mV for
+slice 2, but the slice that the S/H drives, fired without its top plates
+on the inputs, took a 32 mV kick and decided 40 mV past its thresholds
+(residue bench gain 1.919 at tt).
+
+A tail of 3 um alone gave -24.8 mV at tt, as the pairs integrate before
+P falls, but the stage kept more of the stronger kick and its gain fell
+0.5%, to 1.843 in the converter's block run at ff_hot (adc bench). A
+longer lead raises the gain and a stronger tail lowers it, so the two
+are combined. The tail is 3/0.15 and the six delay inverters have 0.22
+um channels, so P falls 0.38, 0.49 and 0.31 ns after CK at tt, ss_cold
+and ff_hot (clock generator bench). Single runs then gave -11.7, -12.4
+and -9.6 mV for comparator H and the mirror for L at tt, ss_cold and
+ff_hot (trip bench), a block-run gain of 1.853 and 47.2 dB at ff_hot
+(adc bench), linearity of 0.049% at tt and 0.085 and 0.088% at the two
+low-capacitance crossings, with range margins of 2.58 and 3.99% there
+(residue bench), and 17.0 ns of settling at ss_cold (settling bench),
+all with the extracted stage, in copies of commit 5461fc7 with these two
+changes.

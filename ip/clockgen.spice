@@ -5,12 +5,13 @@
 .subckt clockgen CLK P1 P1B P1E P1R P2 P2B P2E P2R CK1 CK2 VDD VSS
 
 * ---- gates ---------------------------------------------------------------
-* Finger widths wn and wp, n fingers each, all at minimum length
+* Finger widths wn and wp, n fingers each, at minimum length unless l
+* is given
 
-.subckt clockgen_inv A Y VDD VSS wn=1 wp=2 n=1
-XN  Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 m={n}
+.subckt clockgen_inv A Y VDD VSS wn=1 wp=2 n=1 l=0.15
+XN  Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={l} m={n}
 + ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XP  Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 m={n}
+XP  Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={l} m={n}
 + ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends clockgen_inv
 
@@ -33,12 +34,17 @@ XPB Y B M   VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15
 XGATE  GO   HOLD N    VDD VSS clockgen_nor2 wn=1    wp=4     $ latch gate, drives four inputs
 
 * early fall
-XDEL1  N    D1        VDD VSS clockgen_inv  wn=0.42 wp=0.84  $ six minimum inverters, 0.3 ns at tt
-XDEL2  D1   D2        VDD VSS clockgen_inv  wn=0.42 wp=0.84
-XDEL3  D2   D3        VDD VSS clockgen_inv  wn=0.42 wp=0.84
-XDEL4  D3   D4        VDD VSS clockgen_inv  wn=0.42 wp=0.84
-XDEL5  D4   D5        VDD VSS clockgen_inv  wn=0.42 wp=0.84
-XDEL6  D5   ND        VDD VSS clockgen_inv  wn=0.42 wp=0.84
+* CK and PE fall with N and P after the delay, when S1 and the driving
+* stage let go of the comparators' inputs. The comparators must have
+* integrated by then. S1 closed for longer keeps more of their kick on
+* the stage's top plates, which raises its gain and lowers its linearity
+* at low capacitance.
+XDEL1  N    D1        VDD VSS clockgen_inv  wn=0.42 wp=0.84 l=0.22  $ 0.38 ns at tt, 0.26 ns at l=0.15
+XDEL2  D1   D2        VDD VSS clockgen_inv  wn=0.42 wp=0.84 l=0.22
+XDEL3  D2   D3        VDD VSS clockgen_inv  wn=0.42 wp=0.84 l=0.22
+XDEL4  D3   D4        VDD VSS clockgen_inv  wn=0.42 wp=0.84 l=0.22
+XDEL5  D4   D5        VDD VSS clockgen_inv  wn=0.42 wp=0.84 l=0.22
+XDEL6  D5   ND        VDD VSS clockgen_inv  wn=0.42 wp=0.84 l=0.22
 XLATE  N    ND   LB   VDD VSS clockgen_nor2 wn=1    wp=4     $ falls with N, rises after ND
 XEARLY N    VSS  EB   VDD VSS clockgen_nor2 wn=1    wp=4     $ same gate as XLATE, so PE rises with P
 

@@ -5,10 +5,11 @@
 .subckt comparator INP INN RP RN CK Q QB D VDD VSS
 
 * ---- tail
-* A weak tail keeps the tail node's rise small when the comparator fires,
-* so it kicks the shared inputs and taps less. 1.6 ns at tt for 0.2 mV
-* (comparator bench).
-XMT    TAIL  CK    VDD   VDD  sky130_fd_pr__pfet_01v8      w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58
+* The pairs must have integrated before P falls, 0.38 ns after CK at tt,
+* as S1 and the driving stage then let go of the inputs. A stronger tail
+* integrates sooner but kicks the shared inputs and taps harder, and the
+* stage keeps part of that kick, which lowers its gain.
+XMT    TAIL  CK    VDD   VDD  sky130_fd_pr__pfet_01v8      w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58   $ decides in 1.2 to 1.3 ns at tt (comparator bench)
 
 * ---- input and reference pairs
 * The pairs carry about 70% of the offset variance (a 10 mV gate shift
